@@ -19,7 +19,7 @@ build/%.spice: design/%.sch
 
 # TYPICAL CORNER, ONE RANGE
 typ: netlists
-	signoff sim $(CONFIG) ac --corner tt | python3 benches/pick_range.py $(RANGE)
+	signoff sim $(CONFIG) ac --corner tt --samples 0 | python3 benches/pick_range.py $(RANGE)
 
 # EVERY BINDING ROW AT EVERY CORNER AND IN THE MISMATCH RUN
 corners: netlists
@@ -30,9 +30,12 @@ core model datasheet:
 
 test: netlists
 	python3 -m pytest -q tests
-	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
-	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq 'SIGNOFF (PASS|OPEN)' || exit 1; done
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  log=build/signoff-$$(basename $$config .toml).log; \
+	  signoff run $$config 2>&1 | tee $$log; \
+	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "$$config: $$(tail -n 1 $$log)" >&2; status=1; }; \
+	done; exit $$status
 
 clean:
 	rm -rf build
