@@ -1,0 +1,78 @@
+# Design notes
+
+Each entry is a design failure met while building jesquad: what failed, its cause, and the fix or
+its state. Figures come from `signoff sim signoff/jesquad.toml BENCH --corner C` on the schematic
+unless another run is named.
+
+## DDA
+
+- **The bulk ignored its inputs.** With each input joined to the MI-MOST bulk by two cut-off
+  pfet_01v8 in series, the DC ratio from FB to the bulk was below 1e-6 at every corner, and the
+  follower's output railed. Cut-off devices in this kit carry femtoamperes, far less than the pair's
+  forward source-bulk junction, so the bulk sits where the junctions balance and not where the
+  inputs are. A chain of eight such devices changed nothing and left the operating point to
+  ngspice's transient fallback. Fix: two antiparallel diode-connected pfet_01v8 (0.42/1) per input,
+  which carry picoamperes at tt, so that the junction and the pseudo-resistor share the drop and the
+  DC ratio is about 0.2 at tt and 0.35 at ff_hot (dda bench, beta_dc).
+- **The DC path vanishes at ss_cold.** The same pseudo-resistors carry only femtoamperes at
+  ss_cold, the DC ratio falls to 5e-5 and the DDA's DC loop gain below 1 (dda bench: -63 dB at
+  1 uHz). The filter then loses its DC feedback and LP sits 260 mV above mid-supply (dc bench).
+  Open: the pseudo-resistor needs a conductance set by a bias that tracks the corners.
+- **The bulk is a soft minimum of its inputs.** Both the junction and the diode-connected
+  pseudo-resistors are exponential, so for a large difference between its two inputs the bulk
+  follows the lower one. The follower's input range ends about 60 mV above VCM, and the filter has
+  a second, latched operating point (LP at 0 V, W3 at VDD). In 12 of the 30 fixed-seed mismatch
+  samples the operating point lands there. Open, listed under fo_ratio_mm.
+- **Slow and low-gain first loop.** The first sizing gave a follower loop of 36 dB at DC crossing at
+  5.5 kHz, with m1 = 0.37 and m2 = 0.27. The PPF cross pairs were resized for m1 and m2 of about
+  0.55, the pfet mirror onto the high-impedance node was made a self-cascode (L = 0.15 pfets have
+  gm/gds of about 8), the sinks run at twice IB and CC is 0.2 pF. The loop now crosses at 42 kHz
+  with 59 deg of margin at tt and 48.7 dB of gain from a Y pin, short of 66 dB.
+- **Bench loop broken by an inductor.** A 1e15 H inductor from W to FB left ngspice without an
+  operating point and W at 9 mV. The dda and loop benches open the loop with a series source
+  between W and FB instead, which keeps FB's loading.
+- **Noise four to five times the limit.** LP noise is 1079 uV rms at tt against 200. Flicker noise
+  of the nfet sinks M3 and M4 (4 um2 of gate each) dominates, then the pair and the PPF1 diodes.
+  The bulk-driven input refers each current noise through 1/(eta*beta), about 7 in band. Open:
+  larger-area sinks and loads, more current where the budget allows.
+- **Start-up creep.** From a zero state the outputs come within 50 mV in 10 ms but then creep with
+  the bulk time constant, and LP is still 31 mV from its operating point after 200 ms at tt and
+  187 mV at ss_cold. Open: a start-up phase that lowers the pseudo-resistors in balance.
+
+## TA
+
+- **Pair in triode.** With gates at VSS and a short pair the common source fell to the nfet diode
+  level (0.32 V against 0.29 V at tt). Fix: weaker nfet diodes (0.19 V at tt) and a larger pair.
+- **Output resistance.** A pfet self-cascode that still carries current at ss_cold reaches an Early
+  voltage of only 3-10 V, so gm*Rout was 7-75. Fix: a cross-coupled nfet pair on the diode loads
+  (alpha 0.55) and long nfet cascode tops, which gives 200-431 at tt and ss_cold.
+- **Ratio from short pairs.** With L = 0.15-0.18 the pair's gmb/Id moves with current, and
+  gm_H/gm_L was 6.4-7.5. Fix: L = 0.25 in deep weak inversion; 7.90 at tt. A gate bias that tracked
+  the corners made it worse (the gate-bulk voltage moves with range) and was dropped.
+- **Model bins.** Ratioed nfet_01v8_lvt copies in different width bins shifted mirror ratios by
+  3-4 %. Fix: every ratioed nfet is at least 7 um wide with the same L.
+- **Excess phase.** The large capacitance on the diode nodes, made worse by the positive feedback,
+  puts a pole near 1.9 kHz in range H: -9.5 deg at fo. In the filter this raised Q to 0.91 (L) and
+  0.97 (H). Fix for now: ISET2 runs at 0.6 of ISET1 (slice width 438 against 730 um), which brings
+  Q to 0.71 and 0.75 at tt; fo is re-centred by IREF0 = 6.9 nA. The lag itself is open.
+- **Collapse at ff_hot.** The nfet diode nodes fall to 46 mV, the positive feedback stops working,
+  gm_H/gm_L is 11.2 and gm*Rout 52-124. In the filter Q reaches 1.38 and 1.94 and the ratio 6.42.
+  Open.
+
+## Bias
+
+- **ISET leakage.** Disabled slices drawn with nf = 20 leaked 1.04 % of ISET_L at ff_hot, almost
+  all from the ends of the drain stripes. Fix: nf = 4 and L = 0.875 um, 0.46 %.
+- **Well bias at ss_cold.** Fewer fingers weakened the forward body bias of the pfet tree and the
+  NMOS feed's VDS fell to 95 mV at ss_cold. Fix: the well sink carries 2 IREF; 107 mV.
+- **Ratio mismatch.** Slices of 560 um2 gave a ratio sigma of 0.58-0.67 % in 40 fixed-seed runs.
+  Fix: 639 um2, about 0.61 %. The Q trim narrowed the ISET2 slices to 383 um2, which should raise
+  their ratio sigma to about 0.8 %; not yet run.
+- **IB over corners.** IB/IREF runs from 1.68 (ss_cold) to 2.13 (ff_hot) because the IB diode and
+  its outputs sit at different VSD. Partly mended with L = 0.35.
+
+## Benches
+
+- **Loop gain inside the filter.** Opened inside the filter, each DDA's return ratio is below 1 at
+  low frequency, because the integrator loops pass through the same amplifier. The loop bench reads
+  the margin where the return ratio last falls through 1.
