@@ -365,7 +365,18 @@ def test_post_noise(run_copy):
     figures = figures_of(run_post("post_noise.py", run_copy))
     assert figures["lp_uvrms"] == pytest.approx(6.408921e-08 * 1e6, rel=1e-4)
     assert figures["lp_uvrms"] == pytest.approx(0.064301, rel=0.005)
+    assert figures["share_ddta1_dda_uv"] == pytest.approx(0.030)
+    assert figures["share_ddta2_ta_uv"] == pytest.approx(0.040)
+    assert figures["share_other_uv"] == pytest.approx(0.040093)
     write_table(run_copy / "noise.txt", {"frequency": [0.1, 1000.0], "inoise_spectrum": [1.0, 1.0]})
+    assert_fails(run_post("post_noise.py", run_copy))
+
+
+def test_post_noise_parts_must_add_up(run_copy):
+    parts = (run_copy / "noise_parts.txt").read_text()
+    (run_copy / "noise_parts.txt").write_text(parts.replace("4.0000000000e-08\n", "8.0000000000e-08\n", 1))
+    assert_fails(run_post("post_noise.py", run_copy))
+    (run_copy / "noise_parts.txt").unlink()
     assert_fails(run_post("post_noise.py", run_copy))
 
 

@@ -14,30 +14,40 @@ unless another run is named.
   ngspice's transient fallback. Fix: two antiparallel diode-connected pfet_01v8 (0.42/1) per input,
   which carry picoamperes at tt, so that the junction and the pseudo-resistor share the drop and the
   DC ratio is about 0.2 at tt and 0.35 at ff_hot (dda bench, beta_dc).
-- **The DC path vanishes at ss_cold.** The same pseudo-resistors carry only femtoamperes at
-  ss_cold, the DC ratio falls to 5e-5 and the DDA's DC loop gain below 1 (dda bench: -63 dB at
-  1 uHz). The filter then loses its DC feedback and LP sits 260 mV above mid-supply (dc bench).
-  Open: the pseudo-resistor needs a conductance set by a bias that tracks the corners.
-- **The bulk is a soft minimum of its inputs.** Both the junction and the diode-connected
+- **The DC path vanished at ss_cold.** The diode-connected pseudo-resistors carry only femtoamperes
+  at ss_cold, the DC ratio fell to 5e-5 and the DDA's DC loop gain below 1 (dda bench: -63 dB at
+  1 uHz). The filter lost its DC feedback and LP sat 260 mV above mid-supply (dc bench).
+- **The bulk was a soft minimum of its inputs.** Both the junction and the diode-connected
   pseudo-resistors are exponential, so for a large difference between its two inputs the bulk
-  follows the lower one. The follower's input range ends about 60 mV above VCM, and the filter has
-  a second, latched operating point (LP at 0 V, W3 at VDD). In 12 of the 30 fixed-seed mismatch
-  samples the operating point lands there. Open, listed under fo_ratio_mm.
+  followed the lower one. The follower's input range ended about 60 mV above VCM, and in 12 of the
+  30 fixed-seed mismatch samples the filter's operating point latched with LP at 0 V and W3 at VDD.
+- **Fix for both: a matched follower pair per input.** Each input Yk pulls its bulk up through an
+  nfet (gate at Yk) and a pfet mirror, and down through a pfet follower whose gate is Yk and whose
+  source is the bulk. Both currents are exponential in the same voltages, so with two inputs on a
+  bulk the level is linear in their sum, no input carries DC current, and nothing latches (0 of 30
+  mismatch samples). DC ratio 0.71 at tt, 0.65 ss_cold, 0.62 ff_hot; LP within 34 mV of mid-supply
+  at every corner. The followers also act in band, so the in-band ratio rose from 0.46 to 0.59-0.71.
+  This departs from the specification's cut-off pseudo-resistors and is listed for review.
+  On the way: followers alone, with the junction as the pull-up, kept the soft minimum (a +50 mV
+  input railed W at ss_cold); a 4x or 12x pull-up mirror flattened the bulk level over corners but
+  put a pole inside the DDA loop (PM 33 deg, then 10 deg at ff_hot); minimum-size followers mapped
+  their mismatch straight into offset (LP gain -6 to +7 dB over samples), so they were enlarged.
 - **Slow and low-gain first loop.** The first sizing gave a follower loop of 36 dB at DC crossing at
   5.5 kHz, with m1 = 0.37 and m2 = 0.27. The PPF cross pairs were resized for m1 and m2 of about
   0.55, the pfet mirror onto the high-impedance node was made a self-cascode (L = 0.15 pfets have
-  gm/gds of about 8), the sinks run at twice IB and CC is 0.2 pF. The loop now crosses at 42 kHz
-  with 59 deg of margin at tt and 48.7 dB of gain from a Y pin, short of 66 dB.
+  gm/gds of about 8), the sinks run at twice IB and CC is 0.2 pF. The loop crosses at about
+  40 kHz with 59 deg of margin at tt; the gain from a Y pin is 59 dB at tt, short of 66 dB.
 - **Bench loop broken by an inductor.** A 1e15 H inductor from W to FB left ngspice without an
   operating point and W at 9 mV. The dda and loop benches open the loop with a series source
   between W and FB instead, which keeps FB's loading.
-- **Noise four to five times the limit.** LP noise is 1079 uV rms at tt against 200. Flicker noise
-  of the nfet sinks M3 and M4 (4 um2 of gate each) dominates, then the pair and the PPF1 diodes.
-  The bulk-driven input refers each current noise through 1/(eta*beta), about 7 in band. Open:
-  larger-area sinks and loads, more current where the budget allows.
-- **Start-up creep.** From a zero state the outputs come within 50 mV in 10 ms but then creep with
-  the bulk time constant, and LP is still 31 mV from its operating point after 200 ms at tt and
-  187 mV at ss_cold. Open: a start-up phase that lowers the pseudo-resistors in balance.
+- **Noise four to five times the limit.** LP noise was 1079 uV rms at tt against 200. Flicker
+  noise of the nfet sinks M3 and M4 (4 um2 of gate each) dominated, then the pair and the PPF1
+  diodes; the bulk-driven input refers each current noise through 1/(eta*beta). Sinks of 64 um2 and
+  the higher in-band ratio of the follower pairs brought it to 272 uV. Still open: each of DDA1 and
+  DDA3 gives 175 uV against a budget of 80.
+- **Start-up creep.** With pseudo-resistors the outputs crept with the bulk time constant, and LP
+  was still 31 mV from its operating point after 200 ms at tt and 187 mV at ss_cold. The follower
+  pairs settle the bulks in milliseconds: start-up now takes 5-12 ms at every corner.
 
 ## TA
 
