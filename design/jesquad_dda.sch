@@ -64,24 +64,24 @@ C {devices/lab_pin.sym} 700 200 0 0 {name=l32 sig_type=std_logic lab=Y1}
 C {devices/lab_pin.sym} 740 230 0 1 {name=l33 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 740 200 0 1 {name=l34 sig_type=std_logic lab=VSS}
 T {pull-up reference, 2 x the old W/L against shot noise; 4 x put a pole in the loop} 660 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 980 200 0 0 {name=MD1Y1 L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 980 200 0 0 {name=MD1Y1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 230 0 1 {name=l35 sig_type=std_logic lab=P1Y1}
 C {devices/lab_pin.sym} 960 200 0 0 {name=l36 sig_type=std_logic lab=P1Y1}
 C {devices/lab_pin.sym} 1000 170 0 1 {name=l37 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1000 200 0 1 {name=l38 sig_type=std_logic lab=VDD}
-T {mirror diode} 920 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 200 0 0 {name=MU1Y1 L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {mirror diode; 3 um keeps VSD above 4 UT at ff_hot 0.55 V} 920 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 200 0 0 {name=MU1Y1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 230 0 1 {name=l39 sig_type=std_logic lab=BULK1}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l40 sig_type=std_logic lab=P1Y1}
 C {devices/lab_pin.sym} 1260 170 0 1 {name=l41 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1260 200 0 1 {name=l42 sig_type=std_logic lab=VDD}
-T {pull-up into bulk} 1180 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 200 0 0 {name=MF1Y1 L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {pull-up into bulk; matches MD} 1180 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 200 0 0 {name=MF1Y1 L=0.16 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 230 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1480 200 0 0 {name=l44 sig_type=std_logic lab=Y1}
 C {devices/lab_pin.sym} 1520 170 0 1 {name=l45 sig_type=std_logic lab=BULK1}
 C {devices/lab_pin.sym} 1520 200 0 1 {name=l46 sig_type=std_logic lab=VDD}
-T {pull-down follower, L=0.15 for ss_cold; VDD body steadies the bulk level; 12 um for THD} 1440 245 0 0 0.2 0.2 {}
+T {pull-down follower; L=0.16: its slope matches MN (L=0.15: 18/V against 29/V at ff 0 C); 48 um for the current} 1440 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=CB1Y3 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 370 0 0 {name=l47 sig_type=std_logic lab=Y3}
 C {devices/lab_pin.sym} 200 430 0 0 {name=l48 sig_type=std_logic lab=BULK1}
@@ -92,24 +92,24 @@ C {devices/lab_pin.sym} 440 400 0 0 {name=l50 sig_type=std_logic lab=Y3}
 C {devices/lab_pin.sym} 480 430 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 480 400 0 1 {name=l52 sig_type=std_logic lab=VSS}
 T {pull-up reference, 2 x the old W/L against shot noise; 4 x put a pole in the loop} 400 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 400 0 0 {name=MD1Y3 L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 400 0 0 {name=MD1Y3 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 430 0 1 {name=l53 sig_type=std_logic lab=P1Y3}
 C {devices/lab_pin.sym} 700 400 0 0 {name=l54 sig_type=std_logic lab=P1Y3}
 C {devices/lab_pin.sym} 740 370 0 1 {name=l55 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 740 400 0 1 {name=l56 sig_type=std_logic lab=VDD}
-T {mirror diode} 660 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 980 400 0 0 {name=MU1Y3 L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {mirror diode; 3 um keeps VSD above 4 UT at ff_hot 0.55 V} 660 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 980 400 0 0 {name=MU1Y3 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 430 0 1 {name=l57 sig_type=std_logic lab=BULK1}
 C {devices/lab_pin.sym} 960 400 0 0 {name=l58 sig_type=std_logic lab=P1Y3}
 C {devices/lab_pin.sym} 1000 370 0 1 {name=l59 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1000 400 0 1 {name=l60 sig_type=std_logic lab=VDD}
-T {pull-up into bulk} 920 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 400 0 0 {name=MF1Y3 L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {pull-up into bulk; matches MD} 920 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 400 0 0 {name=MF1Y3 L=0.16 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 430 0 1 {name=l61 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 400 0 0 {name=l62 sig_type=std_logic lab=Y3}
 C {devices/lab_pin.sym} 1260 370 0 1 {name=l63 sig_type=std_logic lab=BULK1}
 C {devices/lab_pin.sym} 1260 400 0 1 {name=l64 sig_type=std_logic lab=VDD}
-T {pull-down follower, L=0.15 for ss_cold; VDD body steadies the bulk level; 12 um for THD} 1180 445 0 0 0.2 0.2 {}
+T {pull-down follower; L=0.16: its slope matches MN (L=0.15: 18/V against 29/V at ff 0 C); 48 um for the current} 1180 445 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1500 400 0 0 {name=CW1 m=1 value=0.4p footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1500 370 0 0 {name=l65 sig_type=std_logic lab=BULK1}
 C {devices/lab_pin.sym} 1500 430 0 0 {name=l66 sig_type=std_logic lab=VSS}
@@ -124,24 +124,24 @@ C {devices/lab_pin.sym} 440 600 0 0 {name=l70 sig_type=std_logic lab=Y2}
 C {devices/lab_pin.sym} 480 630 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 480 600 0 1 {name=l72 sig_type=std_logic lab=VSS}
 T {pull-up reference, 2 x the old W/L against shot noise; 4 x put a pole in the loop} 400 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 600 0 0 {name=MD2Y2 L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 600 0 0 {name=MD2Y2 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 630 0 1 {name=l73 sig_type=std_logic lab=P2Y2}
 C {devices/lab_pin.sym} 700 600 0 0 {name=l74 sig_type=std_logic lab=P2Y2}
 C {devices/lab_pin.sym} 740 570 0 1 {name=l75 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 740 600 0 1 {name=l76 sig_type=std_logic lab=VDD}
-T {mirror diode} 660 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 980 600 0 0 {name=MU2Y2 L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {mirror diode; 3 um keeps VSD above 4 UT at ff_hot 0.55 V} 660 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 980 600 0 0 {name=MU2Y2 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 630 0 1 {name=l77 sig_type=std_logic lab=BULK2}
 C {devices/lab_pin.sym} 960 600 0 0 {name=l78 sig_type=std_logic lab=P2Y2}
 C {devices/lab_pin.sym} 1000 570 0 1 {name=l79 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1000 600 0 1 {name=l80 sig_type=std_logic lab=VDD}
-T {pull-up into bulk} 920 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 600 0 0 {name=MF2Y2 L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {pull-up into bulk; matches MD} 920 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 600 0 0 {name=MF2Y2 L=0.16 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 630 0 1 {name=l81 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l82 sig_type=std_logic lab=Y2}
 C {devices/lab_pin.sym} 1260 570 0 1 {name=l83 sig_type=std_logic lab=BULK2}
 C {devices/lab_pin.sym} 1260 600 0 1 {name=l84 sig_type=std_logic lab=VDD}
-T {pull-down follower, L=0.15 for ss_cold; VDD body steadies the bulk level; 12 um for THD} 1180 645 0 0 0.2 0.2 {}
+T {pull-down follower; L=0.16: its slope matches MN (L=0.15: 18/V against 29/V at ff 0 C); 48 um for the current} 1180 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 600 0 0 {name=CB2FB model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 570 0 0 {name=l85 sig_type=std_logic lab=FB}
 C {devices/lab_pin.sym} 1500 630 0 0 {name=l86 sig_type=std_logic lab=BULK2}
@@ -152,24 +152,24 @@ C {devices/lab_pin.sym} 180 800 0 0 {name=l88 sig_type=std_logic lab=FB}
 C {devices/lab_pin.sym} 220 830 0 1 {name=l89 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 800 0 1 {name=l90 sig_type=std_logic lab=VSS}
 T {pull-up reference, 2 x the old W/L against shot noise; 4 x put a pole in the loop} 140 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 800 0 0 {name=MD2FB L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 460 800 0 0 {name=MD2FB L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 830 0 1 {name=l91 sig_type=std_logic lab=P2FB}
 C {devices/lab_pin.sym} 440 800 0 0 {name=l92 sig_type=std_logic lab=P2FB}
 C {devices/lab_pin.sym} 480 770 0 1 {name=l93 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 480 800 0 1 {name=l94 sig_type=std_logic lab=VDD}
-T {mirror diode} 400 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 800 0 0 {name=MU2FB L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {mirror diode; 3 um keeps VSD above 4 UT at ff_hot 0.55 V} 400 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 800 0 0 {name=MU2FB L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 830 0 1 {name=l95 sig_type=std_logic lab=BULK2}
 C {devices/lab_pin.sym} 700 800 0 0 {name=l96 sig_type=std_logic lab=P2FB}
 C {devices/lab_pin.sym} 740 770 0 1 {name=l97 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 740 800 0 1 {name=l98 sig_type=std_logic lab=VDD}
-T {pull-up into bulk} 660 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 980 800 0 0 {name=MF2FB L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {pull-up into bulk; matches MD} 660 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 980 800 0 0 {name=MF2FB L=0.16 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 830 0 1 {name=l99 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 960 800 0 0 {name=l100 sig_type=std_logic lab=FB}
 C {devices/lab_pin.sym} 1000 770 0 1 {name=l101 sig_type=std_logic lab=BULK2}
 C {devices/lab_pin.sym} 1000 800 0 1 {name=l102 sig_type=std_logic lab=VDD}
-T {pull-down follower, L=0.15 for ss_cold; VDD body steadies the bulk level; 12 um for THD} 920 845 0 0 0.2 0.2 {}
+T {pull-down follower; L=0.16: its slope matches MN (L=0.15: 18/V against 29/V at ff 0 C); 48 um for the current} 920 845 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1240 800 0 0 {name=CW2 m=1 value=0.4p footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1240 770 0 0 {name=l103 sig_type=std_logic lab=BULK2}
 C {devices/lab_pin.sym} 1240 830 0 0 {name=l104 sig_type=std_logic lab=VSS}
@@ -198,18 +198,18 @@ C {devices/lab_pin.sym} 700 1000 0 0 {name=l118 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 740 1030 0 1 {name=l119 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 740 1000 0 1 {name=l120 sig_type=std_logic lab=VSS}
 T {PPF1 diode} 660 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 1000 0 0 {name=M9 L=3 W=1.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 1000 0 0 {name=M9 L=3 W=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1000 970 0 1 {name=l121 sig_type=std_logic lab=C}
 C {devices/lab_pin.sym} 960 1000 0 0 {name=l122 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 1000 1030 0 1 {name=l123 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1000 1000 0 1 {name=l124 sig_type=std_logic lab=VSS}
-T {PPF1 cross, m1 near 0.5} 920 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 1000 0 0 {name=M10 L=3 W=1.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {PPF1 cross, m1 0.42-0.63} 920 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 1000 0 0 {name=M10 L=3 W=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1260 970 0 1 {name=l125 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 1220 1000 0 0 {name=l126 sig_type=std_logic lab=C}
 C {devices/lab_pin.sym} 1260 1030 0 1 {name=l127 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1260 1000 0 1 {name=l128 sig_type=std_logic lab=VSS}
-T {PPF1 cross, m1 near 0.5} 1180 1045 0 0 0.2 0.2 {}
+T {PPF1 cross, m1 0.42-0.63} 1180 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1000 0 0 {name=M15 L=3 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 970 0 1 {name=l129 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 1480 1000 0 0 {name=l130 sig_type=std_logic lab=C}
@@ -270,12 +270,12 @@ C {devices/lab_pin.sym} 1000 1430 0 1 {name=l169 sig_type=std_logic lab=W}
 C {devices/lab_pin.sym} 960 1400 0 0 {name=l170 sig_type=std_logic lab=F}
 C {devices/lab_pin.sym} 1000 1370 0 1 {name=l171 sig_type=std_logic lab=W1}
 C {devices/lab_pin.sym} 1000 1400 0 1 {name=l172 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 1400 0 0 {name=M19 L=1 W=34 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 1400 0 0 {name=M19 L=4 W=64 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1260 1370 0 1 {name=l173 sig_type=std_logic lab=W}
 C {devices/lab_pin.sym} 1220 1400 0 0 {name=l174 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 1260 1430 0 1 {name=l175 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1260 1400 0 1 {name=l176 sig_type=std_logic lab=VSS}
-T {output driver, 20 x IB} 1180 1445 0 0 0.2 0.2 {}
+T {output driver, 20 x IB; L=4 for gain at ff_hot} 1180 1445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1400 0 0 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 1370 0 0 {name=l177 sig_type=std_logic lab=W}
 C {devices/lab_pin.sym} 1500 1430 0 0 {name=l178 sig_type=std_logic lab=X}
