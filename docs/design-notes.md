@@ -37,6 +37,21 @@ unless another run is named.
   0.55, the pfet mirror onto the high-impedance node was made a self-cascode (L = 0.15 pfets have
   gm/gds of about 8), the sinks run at twice IB and CC is 0.2 pF. The loop crosses at about
   40 kHz with 59 deg of margin at tt; the gain from a Y pin is 59 dB at tt, short of 66 dB.
+- **Gain, noise and m2 over corners.** With the PPF2 cross pair's wells at VDD, m2 swung from 0.32
+  (ff_hot) to 0.76 (ss_cold), because M1's forward body bias moves with the corner and M7's did not.
+  The cross pair now sits on the input bulks, so m2 is set by the finger count (6 to 4) and stays at
+  0.61-0.70, and the pair adds its own bulk transconductance. With the pair and its copies at
+  L = 0.18, sinks of 256 um2 and 3/3 second-stage nfets, the gain from a Y pin is 66-71 dB over the
+  corners and the LP noise 149 uV at tt. On the way: a wider L = 0.15 pair left its diodes at
+  24 mV of VSG at ff_hot (gain 42.5 dB); L = 0.18 pairs with L = 0.15 copies drove m1 to 1.11 at
+  ss_cold, since the copies carried three times the pair's current; a 4x bulk-path nfet put the
+  bulk's transition from follower to capacitor inside the loop crossing (PM 11-18 deg at ff_hot);
+  and the larger first-stage transconductance brought the margin down to -55 deg until the output
+  stage ran at twice the current and CC grew to 1.8 pF. The loop now crosses at 14 kHz at tt.
+  M7 shares BULK1 with M1 as one node; whether the layout draws them in one well or in two joined
+  wells is left to the drawn core.
+- **No model past L = 20 um.** An nfet_01v8_lvt at L = 32 um has no model bin (ngspice:
+  could not find a valid modelname); bins end near L = 20 um.
 - **Bench loop broken by an inductor.** A 1e15 H inductor from W to FB left ngspice without an
   operating point and W at 9 mV. The dda and loop benches open the loop with a series source
   between W and FB instead, which keeps FB's loading.
@@ -52,22 +67,28 @@ unless another run is named.
 ## TA
 
 - **Pair in triode.** With gates at VSS and a short pair the common source fell to the nfet diode
-  level (0.32 V against 0.29 V at tt). Fix: weaker nfet diodes (0.19 V at tt) and a larger pair.
+  level (0.32 V against 0.29 V at tt). Fix: weaker nfet diodes and a larger pair.
 - **Output resistance.** A pfet self-cascode that still carries current at ss_cold reaches an Early
   voltage of only 3-10 V, so gm*Rout was 7-75. Fix: a cross-coupled nfet pair on the diode loads
-  (alpha 0.55) and long nfet cascode tops, which gives 200-431 at tt and ss_cold.
+  (alpha 0.5) and long nfet cascode tops.
 - **Ratio from short pairs.** With L = 0.15-0.18 the pair's gmb/Id moves with current, and
-  gm_H/gm_L was 6.4-7.5. Fix: L = 0.25 in deep weak inversion; 7.90 at tt. A gate bias that tracked
-  the corners made it worse (the gate-bulk voltage moves with range) and was dropped.
-- **Model bins.** Ratioed nfet_01v8_lvt copies in different width bins shifted mirror ratios by
-  3-4 %. Fix: every ratioed nfet is at least 7 um wide with the same L.
-- **Excess phase.** The large capacitance on the diode nodes, made worse by the positive feedback,
-  puts a pole near 1.9 kHz in range H: -9.5 deg at fo. In the filter this raised Q to 0.91 (L) and
-  0.97 (H). Fix for now: ISET2 runs at 0.6 of ISET1 (slice width 438 against 730 um), which brings
-  Q to 0.71 and 0.75 at tt; fo is re-centred by IREF0 = 6.9 nA. The lag itself is open.
-- **Collapse at ff_hot.** The nfet diode nodes fall to 46 mV, the positive feedback stops working,
-  gm_H/gm_L is 11.2 and gm*Rout 52-124. In the filter Q reaches 1.38 and 1.94 and the ratio 6.42.
-  Open.
+  gm_H/gm_L was 6.4-7.5. Fix: L = 0.25 in deep weak inversion. A gate bias that tracked the corners
+  with the range made it worse (the gate-bulk voltage moved with range) and was dropped.
+- **Model bins and narrow-width effects.** Ratioed nfet_01v8_lvt copies in different width bins, or
+  of unequal widths in one bin, moved mirror ratios and alpha by 2-4 % between ranges. Fix: every
+  device on the diode nodes is the same composite of 2.8/4 unit fingers under L = 1 tops.
+- **Excess phase.** The capacitance on the diode nodes, made worse by the positive feedback, put a
+  pole near 1.9 kHz in range H, -9.5 deg at fo, which raised Q to 0.91 (L) and 0.97 (H). Smaller
+  units brought the lag to -2.5 to -3.6 deg. The rest is trimmed by ISET2 = 0.79 ISET1 (slices of
+  578 against 730 um); Q is 0.70-0.76 over the corners.
+- **Collapse at ff_hot.** With the pair's gates at VSS the common source fell to 0.20 V in range L
+  at ff_hot, the diode nodes to 46 mV, the positive feedback stopped and gm_H/gm_L rose to 11.2.
+  Fix: a small pfet-nfet pair lifts the gates to 33-87 mV over the corners, equal in both ranges so
+  gmb/I does not move; gm_H/gm_L is now 7.7-8.0. gm*Rout is still only 82-100 at ff_hot and about
+  160 at tt, against the plan's 200; the pfet output side limits it (L = 0.18 gives gm/gds of
+  10-18, and longer pfets carry no current at ss_cold).
+- **Tail headroom at ss_cold.** The tail's VSD was 99 mV at ss_cold, range H. Fix: pair widened from
+  400 to 480 um, 104 mV.
 
 ## Bias
 
@@ -75,9 +96,9 @@ unless another run is named.
   all from the ends of the drain stripes. Fix: nf = 4 and L = 0.875 um, 0.46 %.
 - **Well bias at ss_cold.** Fewer fingers weakened the forward body bias of the pfet tree and the
   NMOS feed's VDS fell to 95 mV at ss_cold. Fix: the well sink carries 2 IREF; 107 mV.
-- **Ratio mismatch.** Slices of 560 um2 gave a ratio sigma of 0.58-0.67 % in 40 fixed-seed runs.
-  Fix: 639 um2, about 0.61 %. The Q trim narrowed the ISET2 slices to 383 um2, which should raise
-  their ratio sigma to about 0.8 %; not yet run.
+- **Ratio mismatch.** Slices of 560 um2 gave a ratio sigma of 0.58-0.67 % in 40 fixed-seed runs of
+  the bias alone. Fix: 639 um2, about 0.61 %. The Q trim narrowed the ISET2 slices to 506 um2. In
+  the whole filter the ratio is 7.54 at 3 sigma of 30 samples (row fo_ratio_mm).
 - **IB over corners.** IB/IREF runs from 1.68 (ss_cold) to 2.13 (ff_hot) because the IB diode and
   its outputs sit at different VSD. Partly mended with L = 0.35.
 
