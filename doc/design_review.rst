@@ -3,12 +3,12 @@ Design review
 
 The plan was reviewed before any circuit existed, by reviewers who had only the specification and
 the plan. Their ten findings, and three cases of a second reading of the plan, stand below with the
-run that covers each. "Open" items are listed in ``signoff/pending``. Figures are from
-``make test`` (``signoff run signoff/jesquad.toml``) on the schematic.
+run that covers each. Open items are listed in ``signoff/pending``. Figures are from ``make test``
+(``signoff run signoff/jesquad.toml``) on the schematic at the commit that adds this table.
 
 .. list-table:: Findings of the first review
    :header-rows: 1
-   :widths: 4 30 8 30 28
+   :widths: 4 28 8 32 28
 
    * - #
      - Failing case
@@ -18,65 +18,71 @@ run that covers each. "Open" items are listed in ``signoff/pending``. Figures ar
    * - 1
      - The MI-MOST bulk settles near the source, not at VCM; DC beta about 0.1.
      - High
-     - The DDA is sized for the bulk's true level (0.48 V at tt). Cut-off pseudo-resistors gave no
-       DC path at all, so they were replaced by diode-connected ones.
-     - ``dc`` bench prints every bulk level; ``dda`` prints beta_dc: 0.21 tt, 0.35 ff_hot, 5e-5
-       ss_cold. Open at ss_cold (rows dda_gain, lp_dc_level).
+     - Cut-off pseudo-resistors were tried first and left the bulk with no DC path at all (DC
+       ratio below 1e-6). Each input now sets its bulk's level through a matched follower pair,
+       and the DDA is sized for the resulting level (0.47 V at tt). This departs from the
+       specification's cut-off pseudo-resistors and awaits review (pending: bulk_bias_review).
+     - ``dc`` prints every bulk level; ``dda`` prints beta_dc: 0.68 tt, 0.66 ss_cold, 0.62
+       ff_hot. Row lp_dc_level: LP within 8 mV of mid-supply at every corner. Handled.
    * - 2
      - ngspice's default gmin sets the bulk.
      - High
      - ``spice.options`` sets gmin = 1e-15 for every bench.
-     - Row gmin_move (``dc``): 0.06 mV tt, 0.002 mV ff_hot, 2.6 mV ss_cold. Open at ss_cold.
+     - Row gmin_move (``dc``): at most 0.001 mV at every corner. Handled.
    * - 3
      - pfet_01v8 can't carry the budgeted currents at ss_cold.
      - High
-     - IREF into an nfet_01v8_lvt diode; forward-biased pfet wells in the bias tree; every current
-       pfet at L = 0.15-0.25 and sized at ss_cold.
-     - Rows iref_headroom, iset_vsd, iset2_vsd, ib_vsd (``dc``), met at every corner.
+     - IREF into an nfet_01v8_lvt diode; forward-biased pfet wells in the bias tree; every
+       current-carrying pfet at L = 0.15-0.25 and sized at ss_cold.
+     - Rows iref_headroom, iset_vsd, iset2_vsd, ib_vsd (``dc``): the least is 0.104 V (ISET1 at
+       ss_cold). Handled.
    * - 4
      - A fixed gate does not set a non-tailed pair's current.
      - High
      - The pair is diode-connected and sunk by nfet mirrors of IB, so its current is the mirror's
-       by construction; no replica is needed.
-     - ``dda`` prints m1 and m2 and the gain at +-100 mV: m1 0.55, m2 0.54 at tt; at +100 mV the
-       gain falls to -2.7 dB (input range). Open for the range (row fo_ratio_mm).
+       by construction, as in the technique's own DDA; no replica is needed.
+     - ``dda`` prints m1 and m2 (rows dda_m1, dda_m2: 0.42-0.69) and the gain at +-100 mV of
+       input (at least 61.9 dB). Handled.
    * - 5
      - A large pair collapses beta.
      - Medium
-     - Pair 24/0.15, CB = 1 pF.
-     - Row dda_beta_inband: 0.40-0.46 at every corner, met.
+     - Pair 36/0.18 with CB = 1 pF; the follower pairs also drive the bulk in band.
+     - Row dda_beta_inband: 0.62-0.68 at every corner. Handled.
    * - 6
      - The Y inputs load C1 and C2.
      - Medium
-     - Q is set by ISET2:ISET1 (now 0.6, which also absorbs the TA's phase lag), never by C1
-       and C2; the connection of the second review's case 1 unloads C1.
-     - Rows typ_q_L, typ_q_H met at tt (0.71, 0.75); lp_q_L, lp_q_H open at ff_hot.
+     - The Y inputs draw no DC current; Q is set by ISET2:ISET1 = 0.79, never by C1 and C2; the
+       connection of the second reading's case 1 unloads C1.
+     - Rows lp_q_L, lp_q_H: 0.69-0.75 at every corner. Handled.
    * - 7
      - The noise budget leaves out the bulks and the TA.
      - High
-     - The noise bench prints each block's share.
-     - Row noise_H: 1079 uV against 200, open.
+     - The noise bench prints each block's share; sinks and loads sized for flicker noise.
+     - Row noise_H: 154 uV at tt (DDA1 79, DDA3 78, DDA2 29, TA1 66, TA2 79). Handled.
    * - 8
      - Range switching and leakage break the 1:8 ratio.
      - High
-     - Slices are selected by their gates; nothing switches in series with ISET; leakage 0.46 % of
-       ISET_L at ff_hot (bias block bench).
-     - Rows fo_ratio (7.74 tt, 7.45 ss_cold, 6.42 ff_hot) and fo_ratio_mm. Open at ff_hot (TA).
+     - Slices are selected by their gates, nothing switches in series with ISET, and the TA's gate
+       level is the same in both ranges.
+     - Rows fo_ratio (7.65-8.16), fo_ratio_mm (7.58-8.10 at 3 sigma), iset1_junction and
+       iset2_junction (at most 0.90 % at ff_hot). Handled.
    * - 9
      - DDA delay shifts fo_H more than fo_L.
      - Medium
-     - The DDA loop crosses at 42 kHz at tt, 130 fo_H.
-     - Rows loop_pm (met) and fo_ratio.
+     - Neither fix of the plan holds yet: the DDA loop crosses at 12 kHz at tt (37 fo_H) and IB does
+       not follow RANGE. The ratio rows hold, with the mean 2 % under 8 at tt.
+     - Rows loop_pm, fo_ratio, fo_ratio_mm. Open as a plan item, no row missed.
    * - 10
      - Start-up creeps, and ready ignores the bias.
      - High
-     - The startup bench starts from zero with a supply ramp and judges against an operating
-       point found apart from the record. The controller is not built yet.
-     - Row startup: open (31 mV off after 200 ms at tt).
+     - The follower pairs settle the bulks in milliseconds. The startup bench starts from zero with
+       a supply ramp and judges against an operating point found apart from the record. The
+       controller and its ready are not built yet.
+     - Row startup: 5.5-22.6 ms. Handled for the analog part; the controller is pending.
 
 .. list-table:: Cases of the second reading
    :header-rows: 1
-   :widths: 4 30 8 30 28
+   :widths: 4 28 8 32 28
 
    * - #
      - Failing case
@@ -88,17 +94,17 @@ run that covers each. "Open" items are listed in ``signoff/pending``. Figures ar
      - High
      - Connection changed: DDTA3 takes VCM, LP, VCM; DDTA1 takes W3, BP, IN; DDTA2 takes the C1
        node, VCM, VCM. The transfer functions are unchanged.
-     - Rows lp_att_L and lp_att_H (at least 45 dB at 20 fo): 62.8 and 62.4 dB at tt, 55 dB or
-       more at every corner. Fixed.
+     - Rows lp_att_L and lp_att_H (at least 45 dB at 20 fo): 54.8-59.0 dB at every corner. Fixed.
    * - 2
      - Outputs need seconds to start, since bulk charge leaves only through the pseudo-resistors.
      - High
-     - Not fixed yet. The startup bench judges settling against an operating point found apart
-       from the transient record.
-     - Row startup: open.
+     - No pseudo-resistors remain; each bulk is driven by its inputs' follower pairs. The startup
+       bench judges settling against a separate operating point, not the end of the record.
+     - Row startup: 5.5-22.6 ms at every corner. Fixed.
    * - 3
      - The DDA gain row can pass at the bulks while the gain from the inputs is short.
      - High
      - dda.gain_db is the gain from a Y pin to W at DC (1 uHz), with the follower loop opened by a
        series source so FB's loading stays; FB and Y2 are equal branches on one bulk.
-     - Row dda_gain: 48.7 dB at tt against 66, open.
+     - Row dda_gain: 69.5-76.4 dB at the corners, 67.0 dB at ff, 70 C, 0.55 V (own row
+       dda_gain_fast_low). Fixed.

@@ -11,20 +11,43 @@ loads and a Miller-compensated output stage, followed by a bulk-driven transcond
 bias tree selects the 1:8 ratio of the TA tails with the range pin.
 
 ```
-            W3 = 2 VCM - LP            HP = W3 - BP + IN             BP follows C1
-  LP ──► [DDTA3 summer] ──► W3 ──► [DDTA1] ──► HP ──► TA1 ──► C1 6 pF ──► [DDTA2] ──► BP ──► TA2 ──► C2 12 pF = LP
-                                    ▲  ▲  ▲ Y1 W3, Y2 BP, Y3 IN             Y1 C1 node, Y2 Y3 VCM
-  IN ───────────────────────────────┘
-  IREF, RANGE ──► [bias] ──► IB1..IB3 to the DDAs, ISET1, ISET2 to TA1, TA2 (1:8 by RANGE)
+                  ┌──────────────────────────── LP ◄──────────────────────────────┐
+                  ▼                                                               │
+  VCM ──► [DDA3] W3 = 2 VCM - LP                                                  │
+                  │                                                               │
+  IN ───────────► [DDA1] HP = W3 - BP + IN ──► TA1 ──► C1 6 pF ──► [DDA2] BP ──► TA2 ──► C2 12 pF
+                    ▲                                                │
+                    └──────────────────────── BP ◄───────────────────┘
+  IREF, RANGE ──► [bias] ──► IB1..IB3 to the DDAs; ISET1, ISET2 to TA1, TA2, 1:8 by RANGE
 ```
 
 ## Results
 
-Figures come from `make test` on the schematic with estimated wire and n-well loads (no layout
-yet), in the run recorded in the table's last column. fo is where the LP phase crosses -90 deg and Q
-is |LP(fo)|/|LP(fo/20)|.
+Figures come from `make test` (`signoff run signoff/jesquad.toml`) on the commit that adds this
+table, on the schematic with estimated wire and n-well loads (no layout yet). fo is where the LP
+phase crosses -90 deg, and Q is |LP(fo)|/|LP(fo/20)|.
 
-RESULTS_TABLE
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| LP fo, range L | 28-52 Hz | 40.3 | 34.8 | 45.5 |
+| LP fo, range H | 224-416 Hz | 317 | 267 | 371 |
+| LP Q, range L | 0.601-0.813 | 0.703 | 0.710 | 0.690 |
+| LP Q, range H | 0.601-0.813 | 0.729 | 0.752 | 0.739 |
+| fo(H)/fo(L) | 7.36-8.64 | 7.85 | 7.65 | 8.16 |
+| fo(H)/fo(L), 30 mismatch samples, mean -+ 3 sigma | 7.36-8.64 | 7.58-8.10 | | |
+| DDA gain from a Y pin at DC, next stage as load | at least 66 dB | 75.5 | 76.4 | 69.5 |
+| DDA phase margin | at least 45 deg | 61.5 | 69.0 | 50.7 |
+| least DDA loop margin inside the filter | at least 45 deg | 59.7 | 67.9 | 49.3 |
+| start-up from a zero state | at most 100 ms | 6.0 | 22.6 | 5.5 |
+| LP THD, 80 mVpp at 5 Hz, range L | at most 1.5 % | 0.21 | 0.11 | 0.44 |
+| LP noise 0.1 Hz-1 kHz, range H (.noise) | at most 200 uV | 154 | | |
+| supply current, range H, with IREF | at most 2.5 uA | 0.96 | | |
+| LP attenuation at 20 fo, range L / H | at least 45 dB (own row) | 55.9 / 57.2 | 56.7 / 59.0 | 54.8 / 55.1 |
+
+The corners are tt (0.60 V, 27 C), ss_cold (ss, 0.55 V, 0 C, high R and C) and ff_hot (ff,
+0.66 V, 70 C, low R and C). The DDA gain also meets its row at ff, 70 C and 0.55 V (67.0 dB), and the
+THD at ff, 0 C and 0.66 V (0.49 %); both crossings are own rows. The real-number model, the range
+controller and its flow, the drawn core and the datasheet are not built yet, so their rows stand open.
 
 The whole of `.ci/run` took CI_SECONDS s on 8 cores, most of it in `signoff run`.
 
@@ -51,13 +74,13 @@ each output. `make corners` runs every row at every corner and in the fixed-seed
 | VSS | ground | |
 | VCM | input | mid-supply, VDD/2, from the system |
 | IN | input | signal about VCM |
-| IREF | current input | PTAT reference sourced into the pin, IREF0 * T / 300.15 K with IREF0 = 6.9 nA; the pin sits near 0.3 V and needs 0.2 V of compliance below VDD |
+| IREF | current input | PTAT reference sourced into the pin, IREF0 * T / 300.15 K with IREF0 = 5.3 nA; the pin sits near 0.3 V and needs 0.2 V of compliance below VDD |
 | RANGE | digital input | 0 = range L (40 Hz), 1 = range H (320 Hz); VDD levels, tolerates 1.8 V |
 | LP | output | high-impedance C2 node: no DC load, up to 0.5 pF |
 | BP | output | DDA output, up to 0.5 pF |
 | HP | output | DDA output, up to 0.5 pF |
 
-IREF0 = 6.9 nA centres fo at typical (benches/reference.spice).
+IREF0 = 5.3 nA centres fo at typical (benches/reference.spice).
 
 ## Tools
 

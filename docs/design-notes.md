@@ -50,6 +50,17 @@ unless another run is named.
   stage ran at twice the current and CC grew to 1.8 pF. The loop now crosses at 14 kHz at tt.
   M7 shares BULK1 with M1 as one node; whether the layout draws them in one well or in two joined
   wells is left to the drawn core.
+- **THD at ff and 0 C.** THD was 1.88 % at ff, 0 C, 0.66 V (and 1.51 % at tt and 0 C), while the
+  bulks hardly moved. The summer's W3 error carried the second harmonic: the bulk level of each
+  follower pair is linear only while the pull-up's exponential slope (the nfet at the input, 29 /V
+  at ff 0 C) equals the pull-down's (the pfet follower, 18 /V at L = 0.15). Fix: followers at
+  L = 0.16 (23.5 /V at ff 0 C, closer still at the other corners), 48 um wide for the current;
+  0.49 % at that crossing, 0.11-0.44 % at the corners.
+- **Gain at ff, 70 C, 0.55 V.** The gain from a Y pin was 62.3 dB. The pull-up mirror's diode sat
+  at 32 mV of VSD, so its small-signal copy ratio fell to 1.14 and the DC ratio to 0.49, and the
+  output driver M19 (L = 1) had 94 nS of gds. Fix: a 3 um mirror that keeps its VSD above 4 UT, M19
+  at L = 4, and the PPF1 cross pair at 1.8 um; 67.0 dB there, 69.5-76.4 dB at the corners. Longer
+  self-cascodes M18 and M20 would gain more but leave nodes E and F at 86 and 28 mV at ss_cold.
 - **No model past L = 20 um.** An nfet_01v8_lvt at L = 32 um has no model bin (ngspice:
   could not find a valid modelname); bins end near L = 20 um.
 - **Bench loop broken by an inductor.** A 1e15 H inductor from W to FB left ngspice without an
