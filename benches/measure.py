@@ -205,28 +205,6 @@ def lowpass_attenuation_db(freq, lp, fo):
     return gain_db_at(freq, lp, fo / 20) - gain_db_at(freq, lp, 20 * fo)
 
 
-def phase_margin(freq, h, inverting=False):
-    """Phase margin in degrees and the frequency where |h| falls through 1."""
-    freq, h = check_frequency(freq, h)
-    phase = phase_deg(h) - (180.0 if inverting else 0.0)
-    phase -= 360.0 * round(phase[0] / 360.0)
-    if abs(phase[0]) > DC_PHASE_TOLERANCE_DEG:
-        expected = 180 if inverting else 0
-        raise ValueError(f"phase at {freq[0]:.4g} Hz is {phase[0] + expected:.1f} deg, "
-                         f"not near {expected}")
-    magnitude = np.abs(h)
-    if magnitude[0] <= 1:
-        raise ValueError(f"|h| at {freq[0]:.4g} Hz is {magnitude[0]:.4g}, not above 1")
-    if np.any(magnitude <= 0):
-        raise ValueError("zero magnitude in the data")
-    log_fu = crossing(np.log(freq), np.log(magnitude), 0.0, -1)
-    if log_fu is None:
-        raise ValueError("|h| never falls through 1")
-    pm = 180.0 + float(np.interp(log_fu, np.log(freq), phase))
-    return pm, math.exp(log_fu)
-
-
-
 def shared_loop_margin(freq, h):
     """Phase margin at the highest frequency where |h| falls through 1.
 

@@ -382,34 +382,32 @@ def test_post_noise_parts_must_add_up(run_copy):
 
 # STABILITY
 
-def test_phase_margin_one_pole():
+def test_loop_margin_one_pole():
     freq = np.logspace(-2, 5, 141)
-    pm, fu = measure.phase_margin(freq, 1000 / (1 + 1j * freq / 1.0))
+    pm, fu = measure.shared_loop_margin(freq, 1000 / (1 + 1j * freq / 1.0))
     assert fu == pytest.approx(math.sqrt(1000 ** 2 - 1), rel=0.005)
     assert pm == pytest.approx(180 - math.degrees(math.atan(fu)), abs=0.1)
 
 
 @pytest.mark.parametrize("pole2", [300.0, 1000.0, 5000.0])
-def test_phase_margin_two_pole_and_inverting(pole2):
+def test_loop_margin_two_pole_and_sign(pole2):
     freq = np.logspace(-2, 6, 161)
     h = two_pole(freq, 1000, 1.0, pole2)
     expected_pm, expected_fu = two_pole_margin(1000, 1.0, pole2)
-    pm, fu = measure.phase_margin(freq, h)
+    pm, fu = measure.shared_loop_margin(freq, h)
     assert pm == pytest.approx(expected_pm, abs=0.3)
     assert fu == pytest.approx(expected_fu, rel=0.01)
-    assert measure.phase_margin(freq, -h, inverting=True) == pytest.approx((pm, fu))
-    with pytest.raises(ValueError):
-        measure.phase_margin(freq, -h)
-    with pytest.raises(ValueError):
-        measure.phase_margin(freq, h, inverting=True)
+    pm_inverted, fu_inverted = measure.shared_loop_margin(freq, -h)
+    assert pm_inverted == pytest.approx(pm - 180, abs=0.01)
+    assert fu_inverted == pytest.approx(fu)
 
 
-def test_phase_margin_fails():
+def test_loop_margin_fails():
     freq = np.logspace(-2, 2, 41)
     with pytest.raises(ValueError):
-        measure.phase_margin(freq, two_pole(freq, 1000, 1.0, 1000.0))
+        measure.shared_loop_margin(freq, two_pole(freq, 1000, 1.0, 1000.0))
     with pytest.raises(ValueError):
-        measure.phase_margin(freq, two_pole(freq, 0.5, 1.0, 1000.0))
+        measure.shared_loop_margin(freq, two_pole(freq, 0.5, 1.0, 1000.0))
 
 
 def test_post_loop(run_copy):
