@@ -61,6 +61,9 @@ unless another run is named.
   output driver M19 (L = 1) had 94 nS of gds. Fix: a 3 um mirror that keeps its VSD above 4 UT, M19
   at L = 4, and the PPF1 cross pair at 1.8 um; 67.0 dB there, 69.5-76.4 dB at the corners. Longer
   self-cascodes M18 and M20 would gain more but leave nodes E and F at 86 and 28 mV at ss_cold.
+- **Q over mismatch.** Nominal Q is 0.70 (L) and 0.73 (H), but over the 30 fixed-seed samples at
+  tt single samples range from 0.39 to 1.02 and the LP pass band from -1.6 to +3.6 dB; at 3 sigma
+  Q spans 0.33-1.18 (own rows q_mm_L, q_mm_H). Open, cause not yet traced.
 - **No model past L = 20 um.** An nfet_01v8_lvt at L = 32 um has no model bin (ngspice:
   could not find a valid modelname); bins end near L = 20 um.
 - **Bench loop broken by an inductor.** A 1e15 H inductor from W to FB left ngspice without an
