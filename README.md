@@ -29,24 +29,25 @@ phase crosses -90 deg, and Q is |LP(fo)|/|LP(fo/20)|.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| LP fo, range L | 28-52 Hz | 40.3 | 34.8 | 45.5 |
-| LP fo, range H | 224-416 Hz | 317 | 267 | 371 |
-| LP Q, range L | 0.601-0.813 | 0.703 | 0.710 | 0.690 |
-| LP Q, range H | 0.601-0.813 | 0.729 | 0.752 | 0.739 |
-| fo(H)/fo(L) | 7.36-8.64 | 7.85 | 7.65 | 8.16 |
-| fo(H)/fo(L), 30 mismatch samples, mean -+ 3 sigma | 7.36-8.64 | 7.58-8.10 | | |
-| DDA gain from a Y pin at DC, next stage as load | at least 66 dB | 75.5 | 76.4 | 69.5 |
-| DDA phase margin | at least 45 deg | 61.5 | 69.0 | 50.7 |
-| least DDA loop margin inside the filter | at least 45 deg | 59.7 | 67.9 | 49.3 |
-| start-up from a zero state | at most 100 ms | 6.0 | 22.6 | 5.5 |
-| LP THD, 80 mVpp at 5 Hz, range L | at most 1.5 % | 0.21 | 0.11 | 0.44 |
-| LP noise 0.1 Hz-1 kHz, range H (.noise) | at most 200 uV | 154 | | |
-| supply current, range H, with IREF | at most 2.5 uA | 0.96 | | |
-| LP attenuation at 20 fo, range L / H | at least 45 dB (own row) | 55.9 / 57.2 | 56.7 / 59.0 | 54.8 / 55.1 |
+| LP fo, range L | 28-52 Hz | 40.5 | 36.4 | 44.1 |
+| LP fo, range H | 224-416 Hz | 317 | 275 | 360 |
+| LP Q, range L | 0.601-0.813 | 0.696 | 0.720 | 0.678 |
+| LP Q, range H | 0.601-0.813 | 0.732 | 0.804 | 0.735 |
+| fo(H)/fo(L) | 7.36-8.64 | 7.82 | 7.56 | 8.17 |
+| fo(H)/fo(L), 30 mismatch samples, mean -+ 3 sigma | 7.36-8.64 | 7.62-7.99 | | |
+| LP Q, 30 mismatch samples, mean -+ 3 sigma, L / H (own rows, missed) | 0.601-0.813 | 0.565-0.830 / 0.574-0.894 | | |
+| DDA gain from a Y pin at DC, next stage as load | at least 66 dB | 76.3 | 74.2 | 71.3 |
+| DDA phase margin | at least 45 deg | 57.7 | 78.7 | 51.8 |
+| least DDA loop margin inside the filter | at least 45 deg | 56.6 | 76.7 | 50.0 |
+| start-up from a zero state | at most 100 ms | 5.8 | 24.5 | 5.1 |
+| LP THD, 80 mVpp at 5 Hz, range L | at most 1.5 % | 0.44 | 0.59 | 0.07 |
+| LP noise 0.1 Hz-1 kHz, range H (.noise) | at most 200 uV | 129 | | |
+| supply current, range H, with IREF | at most 2.5 uA | 1.12 | | |
+| LP attenuation at 20 fo, range L / H | at least 45 dB (own row) | 60.7 / 54.4 | 62.8 / 60.0 | 58.7 / 55.0 |
 
 The corners are tt (0.60 V, 27 C), ss_cold (ss, 0.55 V, 0 C, high R and C) and ff_hot (ff,
-0.66 V, 70 C, low R and C). The DDA gain also meets its row at ff, 70 C and 0.55 V (67.0 dB), and the
-THD at ff, 0 C and 0.66 V (0.49 %); both crossings are own rows. The real-number model, the range
+0.66 V, 70 C, low R and C). The DDA gain also meets its row at ff, 70 C and 0.55 V (68.8 dB), and the
+THD at ff, 0 C and 0.66 V (1.29 %); both crossings are own rows. The real-number model, the range
 controller and its flow, the drawn core and the datasheet are not built yet, so their rows stand open.
 
 A clean clone's `.ci/run` took 50 s on 8 cores (40 s after installing its Python packages), most of it in
@@ -75,13 +76,13 @@ each output. `make corners` runs every row at every corner and in the fixed-seed
 | VSS | ground | |
 | VCM | input | mid-supply, VDD/2, from the system |
 | IN | input | signal about VCM |
-| IREF | current input | PTAT reference sourced into the pin, IREF0 * T / 300.15 K with IREF0 = 5.3 nA; the pin sits near 0.3 V and needs 0.2 V of compliance below VDD |
+| IREF | current input | PTAT reference sourced into the pin, IREF0 * T / 300.15 K with IREF0 = 6.2 nA; the pin sits near 0.3 V and needs 0.2 V of compliance below VDD |
 | RANGE | digital input | 0 = range L (40 Hz), 1 = range H (320 Hz); VDD levels, tolerates 1.8 V |
 | LP | output | high-impedance C2 node: no DC load, up to 0.5 pF |
 | BP | output | DDA output, up to 0.5 pF |
 | HP | output | DDA output, up to 0.5 pF |
 
-IREF0 = 5.3 nA centres fo at typical (benches/reference.spice).
+IREF0 = 6.2 nA centres fo at typical (benches/reference.spice).
 
 ## Tools
 

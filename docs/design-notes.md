@@ -42,12 +42,12 @@ unless another run is named.
   The cross pair now sits on the input bulks, so m2 is set by the finger count (6 to 4) and stays at
   0.61-0.70, and the pair adds its own bulk transconductance. With the pair and its copies at
   L = 0.18, sinks of 256 um2 and 3/3 second-stage nfets, the gain from a Y pin is 66-71 dB over the
-  corners and the LP noise 149 uV at tt. On the way: a wider L = 0.15 pair left its diodes at
+  corners and the LP noise was 149 uV at tt. On the way: a wider L = 0.15 pair left its diodes at
   24 mV of VSG at ff_hot (gain 42.5 dB); L = 0.18 pairs with L = 0.15 copies drove m1 to 1.11 at
   ss_cold, since the copies carried three times the pair's current; a 4x bulk-path nfet put the
   bulk's transition from follower to capacitor inside the loop crossing (PM 11-18 deg at ff_hot);
   and the larger first-stage transconductance brought the margin down to -55 deg until the output
-  stage ran at twice the current and CC grew to 1.8 pF. The loop now crosses at 14 kHz at tt.
+  stage ran at twice the current and CC grew to 1.8 pF. The loop then crossed at 14 kHz at tt.
   M7 shares BULK1 with M1 as one node; whether the layout draws them in one well or in two joined
   wells is left to the drawn core.
 - **THD at ff and 0 C.** THD was 1.88 % at ff, 0 C, 0.66 V (and 1.51 % at tt and 0 C), while the
@@ -61,9 +61,20 @@ unless another run is named.
   output driver M19 (L = 1) had 94 nS of gds. Fix: a 3 um mirror that keeps its VSD above 4 UT, M19
   at L = 4, and the PPF1 cross pair at 1.8 um; 67.0 dB there, 69.5-76.4 dB at the corners. Longer
   self-cascodes M18 and M20 would gain more but leave nodes E and F at 86 and 28 mV at ss_cold.
-- **Q over mismatch.** Nominal Q is 0.70 (L) and 0.73 (H), but over the 30 fixed-seed samples at
-  tt single samples range from 0.39 to 1.02 and the LP pass band from -1.6 to +3.6 dB; at 3 sigma
-  Q spans 0.33-1.18 (own rows q_mm_L, q_mm_H). Open, cause not yet traced.
+- **Q over mismatch.** Over the 30 fixed-seed samples at tt single samples had Q_L from 0.39 to
+  1.02 and LP pass-band gains from -1.6 to +3.6 dB (own rows q_mm_L, q_mm_H: 0.33-1.18 at 3 sigma).
+  Solving each sample for the DDAs' summing gains and the TAs' gm showed summing gains of 0.71-1.27
+  and gm1/gm2 of 1.14-1.79, while the TA offsets cost under 1 % of gm. Switching mismatch off one
+  device class at a time named the causes: the 3/0.15 pull-up mirrors of the bulk path (8.7 mV of
+  threshold sigma, about 34 % in each input's weight on its bulk), then the TA's nfet loads. Fix so
+  far: every bulk-path device and the TA's loads as series stacks of the same W/L with 4 to 16
+  times the area (a longer pfet carries no current at ss_cold). Q sigma fell from 0.134 to 0.044
+  and the LP gain sigma from 1.79 to 0.58 dB, but the rows still miss (0.565-0.830 and
+  0.574-0.894); sigma must reach about 0.035. The stacks raised the in-band ratio to 0.74-0.77 and
+  moved the loop crossing up, so CC grew to 3.2 pF to hold the margin at ff_hot (35 deg at 1.8 pF,
+  now 50 deg); the loop now crosses at 8.5 kHz at tt. They also cost headroom: the gain at +100 mV
+  of input falls to 28 dB at ss_cold, and THD at ff 0 C rose from 0.49 to 1.29 %; neither is
+  traced yet.
 - **No model past L = 20 um.** An nfet_01v8_lvt at L = 32 um has no model bin (ngspice:
   could not find a valid modelname); bins end near L = 20 um.
 - **Bench loop broken by an inductor.** A 1e15 H inductor from W to FB left ngspice without an
@@ -76,7 +87,7 @@ unless another run is named.
   DDA3 gives 175 uV against a budget of 80.
 - **Start-up creep.** With pseudo-resistors the outputs crept with the bulk time constant, and LP
   was still 31 mV from its operating point after 200 ms at tt and 187 mV at ss_cold. The follower
-  pairs settle the bulks in milliseconds: start-up now takes 5-12 ms at every corner.
+  pairs settle the bulks in milliseconds: start-up takes 5-25 ms at every corner.
 
 ## TA
 
@@ -93,8 +104,9 @@ unless another run is named.
   device on the diode nodes is the same composite of 2.8/4 unit fingers under L = 1 tops.
 - **Excess phase.** The capacitance on the diode nodes, made worse by the positive feedback, put a
   pole near 1.9 kHz in range H, -9.5 deg at fo, which raised Q to 0.91 (L) and 0.97 (H). Smaller
-  units brought the lag to -2.5 to -3.6 deg. The rest is trimmed by ISET2 = 0.79 ISET1 (slices of
-  578 against 730 um); Q is 0.70-0.76 over the corners.
+  units brought the lag to -2.5 to -3.6 deg. The rest is trimmed by ISET2:ISET1, now 0.66 (slices
+  of 485 against 730 um) since the TA's larger loads added node capacitance; Q is 0.68-0.80 over
+  the corners, and IREF0 = 6.2 nA centres fo at tt.
 - **Collapse at ff_hot.** With the pair's gates at VSS the common source fell to 0.20 V in range L
   at ff_hot, the diode nodes to 46 mV, the positive feedback stopped and gm_H/gm_L rose to 11.2.
   Fix: a small pfet-nfet pair lifts the gates to 33-87 mV over the corners, equal in both ranges so
@@ -111,8 +123,8 @@ unless another run is named.
 - **Well bias at ss_cold.** Fewer fingers weakened the forward body bias of the pfet tree and the
   NMOS feed's VDS fell to 95 mV at ss_cold. Fix: the well sink carries 2 IREF; 107 mV.
 - **Ratio mismatch.** Slices of 560 um2 gave a ratio sigma of 0.58-0.67 % in 40 fixed-seed runs of
-  the bias alone. Fix: 639 um2, about 0.61 %. The Q trim narrowed the ISET2 slices to 506 um2. In
-  the whole filter the ratio is 7.54 at 3 sigma of 30 samples (row fo_ratio_mm).
+  the bias alone. Fix: 639 um2, about 0.61 %. The Q trim narrowed the ISET2 slices to 424 um2. In
+  the whole filter the ratio is 7.62 at the low 3 sigma bound of 30 samples (row fo_ratio_mm).
 - **IB over corners.** IB/IREF runs from 1.68 (ss_cold) to 2.13 (ff_hot) because the IB diode and
   its outputs sit at different VSD. Partly mended with L = 0.35.
 
