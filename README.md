@@ -50,7 +50,7 @@ The corners are tt (0.60 V, 27 C), ss_cold (ss, 0.55 V, 0 C, high R and C) and f
 THD at ff, 0 C and 0.66 V (1.29 %); both crossings are own rows. The real-number model, the range
 controller and its flow, the drawn core and the datasheet are not built yet, so their rows stand open.
 
-A clean clone's `.ci/run` took 50 s on 8 cores (40 s after installing its Python packages), most of it in
+A clean clone's `.ci/run` took 77 s on 8 cores (66 s after installing its Python packages), most of it in
 `signoff run`.
 
 Rows that are missed or not built yet are in `signoff/pending`, with their best figures and reasons.
