@@ -10,11 +10,12 @@ rsrc vcm in 10k
 .control
 set wr_singlescale
 set wr_vecnames
+set nodes = ( v(vdd) v(lp) v(bp) v(hp) v(xdut.w3) v(xdut.xfilter.bpc) v(iref) v(xdut.xfilter.iset1) v(xdut.xfilter.iset2) v(xdut.xfilter.ib1) v(xdut.xfilter.ib2) v(xdut.xfilter.ib3) v(xdut.xfilter.xddta1.xdda.bulk1) v(xdut.xfilter.xddta1.xdda.bulk2) v(xdut.xfilter.xddta2.xdda.bulk1) v(xdut.xfilter.xddta2.xdda.bulk2) v(xdut.xfilter.xddta3.xdda.bulk1) v(xdut.xfilter.xddta3.xdda.bulk2) )
 op
-wrdata dc_gmin15.txt v(vdd) v(lp) v(bp) v(hp) v(xdut.w3) v(xdut.xfilter.bpc) v(iref) v(xdut.xfilter.iset1) v(xdut.xfilter.iset2) v(xdut.xfilter.ib1) v(xdut.xfilter.ib2) v(xdut.xfilter.ib3) v(xdut.xfilter.xddta1.xdda.bulk1) v(xdut.xfilter.xddta1.xdda.bulk2) v(xdut.xfilter.xddta2.xdda.bulk1) v(xdut.xfilter.xddta2.xdda.bulk2) v(xdut.xfilter.xddta3.xdda.bulk1) v(xdut.xfilter.xddta3.xdda.bulk2)
+wrdata dc_gmin15.txt $nodes
 option gmin=1e-16
 op
-wrdata dc_gmin16.txt v(vdd) v(lp) v(bp) v(hp) v(xdut.w3) v(xdut.xfilter.bpc) v(iref) v(xdut.xfilter.iset1) v(xdut.xfilter.iset2) v(xdut.xfilter.ib1) v(xdut.xfilter.ib2) v(xdut.xfilter.ib3) v(xdut.xfilter.xddta1.xdda.bulk1) v(xdut.xfilter.xddta1.xdda.bulk2) v(xdut.xfilter.xddta2.xdda.bulk1) v(xdut.xfilter.xddta2.xdda.bulk2) v(xdut.xfilter.xddta3.xdda.bulk1) v(xdut.xfilter.xddta3.xdda.bulk2)
+wrdata dc_gmin16.txt $nodes
 alterparam rng=0
 reset
 op

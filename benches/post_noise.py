@@ -29,7 +29,8 @@ def shares(path):
             if line.startswith("onoise_total = "):
                 total = float(line.split("=")[1])
             elif match := DEVICE.fullmatch(line):
-                powers[block(match[1])] = powers.get(block(match[1]), 0.0) + float(match[3]) ** 2
+                name = block(match[1])
+                powers[name] = powers.get(name, 0.0) + float(match[3]) ** 2
             elif (match := RESISTOR.fullmatch(line)) and not SUBENTRY.search(match[1]):
                 powers["other"] = powers.get("other", 0.0) + float(match[2]) ** 2
     if total is None or not powers:
