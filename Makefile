@@ -6,9 +6,22 @@ NETLISTS := $(LEAVES:%=build/%.spice)
 CONFIG := signoff/jesquad.toml
 RANGE ?= L
 
-.PHONY: all netlists typ corners core model datasheet test clean
+# PYTHON PACKAGES, in a venv of the build folder
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all netlists venv typ corners core model datasheet test clean
 
 all: netlists
+
+venv: $(VENV)/ready
+
+$(VENV)/ready:
+	@mkdir -p build
+	python3 -m venv $(VENV) || { apt-get update -q && apt-get install -y -q python3-venv && python3 -m venv $(VENV); }
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	touch $@
 
 netlists: $(NETLISTS)
 
@@ -18,18 +31,18 @@ build/%.spice: design/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*" >&2; rm -f $@; exit 1; }
 
 # TYPICAL CORNER, ONE RANGE
-typ: netlists
-	signoff sim $(CONFIG) ac --corner tt --samples 0 | python3 benches/pick_range.py $(RANGE)
+typ: netlists venv
+	signoff sim $(CONFIG) ac --corner tt --samples 0 | $(PYTHON) benches/pick_range.py $(RANGE)
 
 # EVERY BINDING ROW AT EVERY CORNER AND IN THE MISMATCH RUN
-corners: netlists
+corners: netlists venv
 	signoff run $(CONFIG)
 
 core model datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
-test: netlists
-	python3 -m pytest -q tests
+test: netlists venv
+	$(PYTHON) -m pytest -q tests
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  log=build/signoff-$$(basename $$config .toml).log; \

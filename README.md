@@ -55,7 +55,7 @@ A clean clone's `.ci/run` took 77 s on 8 cores (66 s after installing its Python
 
 Rows that are missed or not built yet are in `signoff/pending`, with their best figures and reasons.
 Design failures met so far are in `docs/design-notes.md`; the design review's findings and the runs
-that cover them are in `doc/design_review.rst`.
+that cover them are in `docs/design_review.rst`.
 
 ## Set-up
 
@@ -99,4 +99,4 @@ signed off; SIGNOFF OPEN means that everything that failed is on the pending lis
 | benches/ | ngspice decks and their Python measurements |
 | signoff/ | configuration, locked limits, pending list |
 | tests/ | unit tests of the measurements, their inputs (cases/) and planted faults (faults/) |
-| docs/, doc/ | design notes, design review |
+| docs/ | design notes, design review |
