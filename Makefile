@@ -37,6 +37,7 @@ typ: netlists venv
 # EVERY BINDING ROW AT EVERY CORNER AND IN THE MISMATCH RUN
 corners: netlists venv
 	signoff run $(CONFIG)
+	$(PYTHON) benches/corner_table.py $(CONFIG) build/signoff/jesquad/spec/values.csv
 
 core model datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1

@@ -283,6 +283,67 @@ def latest_settle_time(t, waves):
     return worst(times, "max")
 
 
+# DAMPING
+
+RING_FLOOR = 0.02
+
+
+def damping_from_ratio(ratio):
+    """Damping factor of a pole pair whose successive swings of opposite sign have this ratio."""
+    if not 0 < ratio < 1:
+        raise ValueError(f"swing ratio must lie between 0 and 1, not {ratio:.4g}")
+    log_ratio = math.log(ratio)
+    return -log_ratio / math.sqrt(math.pi ** 2 + log_ratio ** 2)
+
+
+def ring_damping(t, v, start, stop, baseline):
+    """Damping of the ringing about baseline from start to stop, after a kick.
+
+    The first swing is the largest excursion against the sign that v has at start, the second the
+    largest one back after it. Where either stays under RING_FLOOR of the one before, the figure is
+    the bound that the floor gives (0.78): the ringing is at least that well damped.
+    """
+    t, v = check_axis(t, v, "time")
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"window {start:.4g}-{stop:.4g} s lies outside the record "
+                         f"({t[0]:.4g}-{t[-1]:.4g} s)")
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 16:
+        raise ValueError(f"only {np.count_nonzero(inside)} points from {start:.4g} to {stop:.4g} s")
+    time, excursion = t[inside], v[inside] - baseline
+    kick = excursion[0]
+    if kick == 0:
+        raise ValueError(f"v equals its baseline at {start:.4g} s: no kick to ring from")
+
+    against = -math.copysign(1.0, kick) * excursion
+    first_index = int(np.argmax(against))
+    first = against[first_index]
+    if first <= RING_FLOOR * abs(kick):
+        return damping_from_ratio(RING_FLOOR)
+    second = float(np.max(-against[first_index:]))
+    return damping_from_ratio(max(second / first, RING_FLOOR))
+
+
+def step_damping(t, v, step_time, settled_from):
+    """Damping of a second-order step response from its overshoot.
+
+    The initial level is v at step_time, the final one the mean of v from settled_from to the end.
+    An overshoot under RING_FLOOR of the step gives the bound that the floor gives.
+    """
+    t, v = check_axis(t, v, "time")
+    if not t[0] <= step_time < settled_from < t[-1]:
+        raise ValueError(f"step at {step_time:.4g} s and settling from {settled_from:.4g} s "
+                         f"do not fit the record ({t[0]:.4g}-{t[-1]:.4g} s)")
+    initial = float(np.interp(step_time, t, v))
+    final = float(np.mean(v[t >= settled_from]))
+    size = final - initial
+    if abs(size) <= 1e-9 * max(abs(initial), abs(final)):
+        raise ValueError("the response has no step")
+    after = v[t >= step_time]
+    overshoot = float(np.max((after - final) / size))
+    return damping_from_ratio(max(overshoot, RING_FLOOR))
+
+
 # NOISE
 
 def integrated_noise(freq, density, f_lo, f_hi):
