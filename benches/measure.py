@@ -186,6 +186,20 @@ def gain_db_at(freq, h, f):
     return 20 * math.log10(magnitude_at(freq, h, f))
 
 
+def phase_lag_deg_at(freq, h, f):
+    """Phase lag of h at f in degrees, positive for a delay; h must start within 90 deg of 0."""
+    freq, h = check_frequency(freq, h)
+    if not freq[0] * (1 - 1e-9) <= f <= freq[-1] * (1 + 1e-9):
+        raise ValueError(f"{f:.4g} Hz lies outside the data ({freq[0]:.4g}-{freq[-1]:.4g} Hz)")
+    if np.any(np.abs(h) <= 0):
+        raise ValueError("zero magnitude in the data")
+    # A transconductor into a capacitor leads at low frequency, through its output conductance.
+    phase = phase_deg(h)
+    if abs(phase[0]) >= 90.0:
+        raise ValueError(f"phase at {freq[0]:.4g} Hz is {phase[0]:.1f} deg: the sign is inverted")
+    return -float(np.interp(math.log(f), np.log(freq), phase))
+
+
 def lowpass_fo_q(freq, lp):
     """fo where the LP phase crosses -90 deg, and Q = |LP(fo)| / |LP(fo/20)|."""
     freq, lp = check_frequency(freq, lp)

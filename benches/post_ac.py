@@ -16,7 +16,7 @@ def range_figures(path, suffix):
         f"q_{suffix}": q,
         f"lp_gain_db_{suffix}": measure.gain_db_at(freq, lp, fo / 20),
         f"bp_gain_db_{suffix}": measure.gain_db_at(freq, bp, fo),
-        f"hp_gain_db_{suffix}": measure.gain_db_at(freq, hp, 20 * fo),
+        f"hp_gain_db_{suffix}": measure.gain_db_at(freq, hp, 10 * fo),
         f"lp_att_db_{suffix}": measure.lowpass_attenuation_db(freq, lp, fo),
     }
 

@@ -34,119 +34,192 @@ C {devices/lab_pin.sym} 1180 300 0 1 {name=l14 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 300 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {gate level sink; same in both ranges} 1260 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M3 L=8 W=11.2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M3 L=4 W=5.6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l17 sig_type=std_logic lab=X3}
 C {devices/lab_pin.sym} -20 300 0 1 {name=l18 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {diode bottom, four units 2.8/8; 4 x the area of 2.8/4 units for gm matching} 60 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=M3C L=1 W=22.4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {diode bottom, four units 1.4/4: small gate area keeps the D pole above 100 fo} 60 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=M3C L=0.5 W=11.2 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l21 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} -20 100 0 1 {name=l22 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l23 sig_type=std_logic lab=X3}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {diode top, eight units: X3 equals X6} 60 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=M4 L=8 W=11.2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {diode top, eight units 1.4/0.5: X3 equals X6} 60 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=M4 L=4 W=5.6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 270 0 0 {name=l25 sig_type=std_logic lab=X4}
 C {devices/lab_pin.sym} 380 300 0 1 {name=l26 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 420 330 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 300 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {diode bottom; matches M3} 460 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 100 0 0 {name=M4C L=1 W=22.4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 100 0 0 {name=M4C L=0.5 W=11.2 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 70 0 0 {name=l29 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 380 100 0 1 {name=l30 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 420 130 0 0 {name=l31 sig_type=std_logic lab=X4}
 C {devices/lab_pin.sym} 420 100 0 0 {name=l32 sig_type=std_logic lab=VSS}
 T {diode top; matches M3C} 460 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 300 0 0 {name=M9 L=8 W=5.6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 300 0 0 {name=M9 L=4 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 270 0 0 {name=l33 sig_type=std_logic lab=X9}
 C {devices/lab_pin.sym} 180 300 0 1 {name=l34 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 220 330 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 300 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {cross bottom, two units: alpha 0.5} 260 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=M9C L=1 W=11.2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {cross bottom, one unit: alpha 0.25, so the D pole sits at 0.6 gm of the diode} 260 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=M9C L=0.5 W=2.8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 70 0 0 {name=l37 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 180 100 0 1 {name=l38 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 220 130 0 0 {name=l39 sig_type=std_logic lab=X9}
 C {devices/lab_pin.sym} 220 100 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {cross top, four units} 260 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 300 0 0 {name=M10 L=8 W=5.6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {cross top, two units} 260 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 300 0 0 {name=M10 L=4 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 270 0 0 {name=l41 sig_type=std_logic lab=X10}
 C {devices/lab_pin.sym} 580 300 0 1 {name=l42 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l44 sig_type=std_logic lab=VSS}
 T {cross bottom; matches M9} 660 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 100 0 0 {name=M10C L=1 W=11.2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 100 0 0 {name=M10C L=0.5 W=2.8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 70 0 0 {name=l45 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 580 100 0 1 {name=l46 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 620 130 0 0 {name=l47 sig_type=std_logic lab=X10}
 C {devices/lab_pin.sym} 620 100 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {cross top; matches M9C} 660 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 500 0 0 {name=M6 L=8 W=5.6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 500 0 0 {name=M6 L=4 W=4.2 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -280 470 0 0 {name=l49 sig_type=std_logic lab=X6}
 C {devices/lab_pin.sym} -320 500 0 1 {name=l50 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} -280 530 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -280 500 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {output sink bottom, two units} -240 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 300 0 0 {name=M6C L=1 W=11.2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {output sink bottom, three units: diode less cross, for unit gain} -240 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 300 0 0 {name=M6C L=0.5 W=8.4 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -280 270 0 0 {name=l53 sig_type=std_logic lab=O}
 C {devices/lab_pin.sym} -320 300 0 1 {name=l54 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} -280 330 0 0 {name=l55 sig_type=std_logic lab=X6}
 C {devices/lab_pin.sym} -280 300 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {output sink top, four units; sets Rout} -240 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 500 0 0 {name=M5 L=8 W=5.6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {output sink top, six units; sets Rout} -240 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 500 0 0 {name=M5 L=4 W=4.2 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 470 0 0 {name=l57 sig_type=std_logic lab=X5}
 C {devices/lab_pin.sym} 780 500 0 1 {name=l58 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 820 530 0 0 {name=l59 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 500 0 0 {name=l60 sig_type=std_logic lab=VSS}
 T {copy to P; matches M6} 860 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 300 0 0 {name=M5C L=1 W=11.2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 300 0 0 {name=M5C L=0.5 W=8.4 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 270 0 0 {name=l61 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 780 300 0 1 {name=l62 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l63 sig_type=std_logic lab=X5}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l64 sig_type=std_logic lab=VSS}
 T {copy top; matches M6C} 860 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -450 0 0 {name=M7L1 L=0.18 W=36 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -450 0 0 {name=M7L1 L=0.18 W=54 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -420 0 0 {name=l1001 sig_type=std_logic lab=Y7A}
 C {devices/lab_pin.sym} 780 -450 0 1 {name=l1002 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 820 -480 0 0 {name=l1003 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 820 -450 0 0 {name=l1004 sig_type=std_logic lab=VDD}
-T {P diode, 36/0.18 x 3 in series: 12/0.18 at 9 x the area, for the copy ratio} 860 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 950 -450 0 0 {name=M7L2 L=0.18 W=36 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {P diode, 54/0.18 x 3 in series: 18/0.18 at 9 x the area; P above 0.1 V at ss_cold} 860 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 950 -450 0 0 {name=M7L2 L=0.18 W=54 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 970 -420 0 0 {name=l1005 sig_type=std_logic lab=Y7B}
 C {devices/lab_pin.sym} 930 -450 0 1 {name=l1006 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 970 -480 0 0 {name=l1007 sig_type=std_logic lab=Y7A}
 C {devices/lab_pin.sym} 970 -450 0 0 {name=l1008 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -450 0 0 {name=M7L3 L=0.18 W=36 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -450 0 0 {name=M7L3 L=0.18 W=54 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -420 0 0 {name=l1009 sig_type=std_logic lab=Y7}
 C {devices/lab_pin.sym} 1080 -450 0 1 {name=l1010 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 1120 -480 0 0 {name=l1011 sig_type=std_logic lab=Y7B}
 C {devices/lab_pin.sym} 1120 -450 0 0 {name=l1012 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=M7C L=0.18 W=192 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=M7C L=0.18 W=96 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -70 0 0 {name=l69 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 780 -100 0 1 {name=l70 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 820 -130 0 0 {name=l71 sig_type=std_logic lab=Y7}
 C {devices/lab_pin.sym} 820 -100 0 0 {name=l72 sig_type=std_logic lab=Y7}
-T {self-cascode top; own n-well at source} 860 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -300 -450 0 0 {name=M8L1 L=0.18 W=36 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {self-cascode top, own n-well at source; half width for the P pole} 860 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -450 0 0 {name=M8L1 L=0.18 W=54 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 -420 0 0 {name=l1013 sig_type=std_logic lab=Y8A}
 C {devices/lab_pin.sym} -320 -450 0 1 {name=l1014 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} -280 -480 0 0 {name=l1015 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -280 -450 0 0 {name=l1016 sig_type=std_logic lab=VDD}
 T {output source; matches M7} -240 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -150 -450 0 0 {name=M8L2 L=0.18 W=36 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -150 -450 0 0 {name=M8L2 L=0.18 W=54 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -130 -420 0 0 {name=l1017 sig_type=std_logic lab=Y8B}
 C {devices/lab_pin.sym} -170 -450 0 1 {name=l1018 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} -130 -480 0 0 {name=l1019 sig_type=std_logic lab=Y8A}
 C {devices/lab_pin.sym} -130 -450 0 0 {name=l1020 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -450 0 0 {name=M8L3 L=0.18 W=36 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -450 0 0 {name=M8L3 L=0.18 W=54 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -420 0 0 {name=l1021 sig_type=std_logic lab=Y8}
 C {devices/lab_pin.sym} -20 -450 0 1 {name=l1022 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 20 -480 0 0 {name=l1023 sig_type=std_logic lab=Y8B}
 C {devices/lab_pin.sym} 20 -450 0 0 {name=l1024 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} -300 -100 0 0 {name=M8C L=0.18 W=192 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -100 0 0 {name=M8C L=0.18 W=96 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 -70 0 0 {name=l77 sig_type=std_logic lab=O}
 C {devices/lab_pin.sym} -320 -100 0 1 {name=l78 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} -280 -130 0 0 {name=l79 sig_type=std_logic lab=Y8}
 C {devices/lab_pin.sym} -280 -100 0 0 {name=l80 sig_type=std_logic lab=Y8}
 T {self-cascode top; own n-well; sets Rout} -240 -90 0 0 0.2 0.2 {}
+T {WIRE AND WELL LOADS, estimates until extraction: a 12/0.18 x 4 pfet in its guard ring extracted 7.3 fF of n-well, 0.61 fF per um of width} 1600 -620 0 0 0.25 0.25 {}
+C {devices/capa.sym} 1600 -500 0 0 {name=CWD1 m=1 value=15f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1600 -530 0 0 {name=l2000 sig_type=std_logic lab=D1}
+C {devices/lab_pin.sym} 1600 -470 0 0 {name=l2001 sig_type=std_logic lab=VSS}
+T {wire: six gates and two drains, estimate} 1620 -455 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 -500 0 0 {name=CWD2 m=1 value=15f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1800 -530 0 0 {name=l2002 sig_type=std_logic lab=D2}
+C {devices/lab_pin.sym} 1800 -470 0 0 {name=l2003 sig_type=std_logic lab=VSS}
+T {wire: seven gates and two drains, estimate} 1820 -455 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2000 -500 0 0 {name=CWP m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2000 -530 0 0 {name=l2004 sig_type=std_logic lab=P}
+C {devices/lab_pin.sym} 2000 -470 0 0 {name=l2005 sig_type=std_logic lab=VSS}
+T {wire: eight pfet gates, estimate} 2020 -455 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2200 -500 0 0 {name=CWG m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2200 -530 0 0 {name=l2006 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 2200 -470 0 0 {name=l2007 sig_type=std_logic lab=VSS}
+T {wire: pair gates, estimate} 2220 -455 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2400 -500 0 0 {name=CWX3 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2400 -530 0 0 {name=l2008 sig_type=std_logic lab=X3}
+C {devices/lab_pin.sym} 2400 -470 0 0 {name=l2009 sig_type=std_logic lab=VSS}
+T {stack node, estimate} 2420 -455 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2600 -500 0 0 {name=CWX4 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2600 -530 0 0 {name=l2010 sig_type=std_logic lab=X4}
+C {devices/lab_pin.sym} 2600 -470 0 0 {name=l2011 sig_type=std_logic lab=VSS}
+T {stack node, estimate} 2620 -455 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1600 -250 0 0 {name=CWX5 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1600 -280 0 0 {name=l2012 sig_type=std_logic lab=X5}
+C {devices/lab_pin.sym} 1600 -220 0 0 {name=l2013 sig_type=std_logic lab=VSS}
+T {stack node, estimate} 1620 -205 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 -250 0 0 {name=CWX6 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1800 -280 0 0 {name=l2014 sig_type=std_logic lab=X6}
+C {devices/lab_pin.sym} 1800 -220 0 0 {name=l2015 sig_type=std_logic lab=VSS}
+T {stack node, estimate} 1820 -205 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2000 -250 0 0 {name=CWX9 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2000 -280 0 0 {name=l2016 sig_type=std_logic lab=X9}
+C {devices/lab_pin.sym} 2000 -220 0 0 {name=l2017 sig_type=std_logic lab=VSS}
+T {stack node, estimate} 2020 -205 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2200 -250 0 0 {name=CWX10 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2200 -280 0 0 {name=l2018 sig_type=std_logic lab=X10}
+C {devices/lab_pin.sym} 2200 -220 0 0 {name=l2019 sig_type=std_logic lab=VSS}
+T {stack node, estimate} 2220 -205 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2400 -250 0 0 {name=CWY7A m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2400 -280 0 0 {name=l2020 sig_type=std_logic lab=Y7A}
+C {devices/lab_pin.sym} 2400 -220 0 0 {name=l2021 sig_type=std_logic lab=VSS}
+T {stack node, estimate} 2420 -205 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2600 -250 0 0 {name=CWY7B m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2600 -280 0 0 {name=l2022 sig_type=std_logic lab=Y7B}
+C {devices/lab_pin.sym} 2600 -220 0 0 {name=l2023 sig_type=std_logic lab=VSS}
+T {stack node, estimate} 2620 -205 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1600 0 0 0 {name=CWY8A m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1600 -30 0 0 {name=l2024 sig_type=std_logic lab=Y8A}
+C {devices/lab_pin.sym} 1600 30 0 0 {name=l2025 sig_type=std_logic lab=VSS}
+T {stack node, estimate} 1620 45 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 0 0 0 {name=CWY8B m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1800 -30 0 0 {name=l2026 sig_type=std_logic lab=Y8B}
+C {devices/lab_pin.sym} 1800 30 0 0 {name=l2027 sig_type=std_logic lab=VSS}
+T {stack node, estimate} 1820 45 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2000 0 0 0 {name=CWY7 m=1 value=60f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2000 -30 0 0 {name=l2028 sig_type=std_logic lab=Y7}
+C {devices/lab_pin.sym} 2000 30 0 0 {name=l2029 sig_type=std_logic lab=VSS}
+T {M7C's own n-well, 96 um at 0.61 fF/um, estimate} 2020 45 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2200 0 0 0 {name=CWY8 m=1 value=60f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2200 -30 0 0 {name=l2030 sig_type=std_logic lab=Y8}
+C {devices/lab_pin.sym} 2200 30 0 0 {name=l2031 sig_type=std_logic lab=VSS}
+T {M8C's own n-well, 96 um at 0.61 fF/um, estimate} 2220 45 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2400 0 0 0 {name=CWINP m=1 value=290f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2400 -30 0 0 {name=l2032 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 2400 30 0 0 {name=l2033 sig_type=std_logic lab=VSS}
+T {M1's n-well, 480 um at 0.61 fF/um, estimate} 2420 45 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2600 0 0 0 {name=CWINN m=1 value=290f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2600 -30 0 0 {name=l2034 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 2600 30 0 0 {name=l2035 sig_type=std_logic lab=VSS}
+T {M2's n-well, 480 um at 0.61 fF/um, estimate} 2620 45 0 0 0.2 0.2 {}

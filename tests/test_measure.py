@@ -223,6 +223,19 @@ def test_post_ac(run_copy):
         assert figures[f"lp_att_db_{suffix}"] == pytest.approx(52.04, abs=0.1)
 
 
+def test_post_ac_pass_band_gains(run_copy):
+    freq = np.logspace(-1, 5, 121)
+    for suffix, fo in (("l", 40.0), ("h", 320.0)):
+        s = 1j * freq / fo
+        lp = lowpass(freq, fo, 0.7071)
+        write_table(run_copy / f"ac_{suffix}.txt", {
+            "frequency": freq, "v(lp)": lp, "v(bp)": 2.0 * s / 0.7071 * lp, "v(hp)": 0.5 * s / 10})
+    figures = figures_of(run_post("post_ac.py", run_copy))
+    for suffix in "lh":
+        assert figures[f"bp_gain_db_{suffix}"] == pytest.approx(20 * math.log10(2.0), abs=0.05)
+        assert figures[f"hp_gain_db_{suffix}"] == pytest.approx(20 * math.log10(0.5), abs=0.05)
+
+
 def test_post_ac_fails(run_copy):
     (run_copy / "ac_h.txt").unlink()
     assert_fails(run_post("post_ac.py", run_copy))
@@ -485,3 +498,72 @@ def test_shared_loop_margin_sign_and_pole_order():
     assert pm_far > 80 and pm_near < 30
     with pytest.raises(ValueError):
         measure.shared_loop_margin(freq, 1e-3 * shared_loop(freq, 3e4))
+
+
+# TRANSCONDUCTANCE PHASE
+
+def one_pole(freq, gain, pole):
+    return gain / (1 + 1j * np.asarray(freq) / pole)
+
+
+def test_phase_lag_one_pole_and_sign():
+    freq = np.logspace(0, 5, 101)
+    assert measure.phase_lag_deg_at(freq, one_pole(freq, 2e-9, 2000.0), 40.0) == pytest.approx(
+        math.degrees(math.atan(40.0 / 2000.0)), abs=0.005)
+    lead = 2e-9 * (1 + 1j * freq / 2000.0)
+    assert measure.phase_lag_deg_at(freq, lead, 320.0) == pytest.approx(
+        -math.degrees(math.atan(320.0 / 2000.0)), abs=0.02)
+
+
+def test_phase_lag_fails():
+    freq = np.logspace(0, 5, 101)
+    with pytest.raises(ValueError):
+        measure.phase_lag_deg_at(freq, -one_pole(freq, 2e-9, 2000.0), 40.0)
+    with pytest.raises(ValueError):
+        measure.phase_lag_deg_at(freq, one_pole(freq, 2e-9, 2000.0), 2e5)
+    with pytest.raises(ValueError):
+        measure.phase_lag_deg_at(freq[::-1], one_pole(freq[::-1], 2e-9, 2000.0), 40.0)
+
+
+def write_ddta(folder, poles=(2000.0, 8000.0)):
+    freq = np.logspace(0, 5, 101)
+    for suffix, gain, pole in (("l", 2e-9, poles[0]), ("h", 17e-9, poles[1])):
+        write_table(folder / f"ddta_{suffix}.txt", {
+            "frequency": freq, "gm_ta": one_pole(freq, gain, pole),
+            "gm_ddta": one_pole(freq, gain, pole / 2)})
+
+
+def test_post_ddta(tmp_path):
+    write_ddta(tmp_path)
+    figures = figures_of(run_post("post_ddta.py", tmp_path))
+    assert figures["ta_phase_l_deg"] == pytest.approx(math.degrees(math.atan(40 / 2000)), abs=0.01)
+    assert figures["ta_phase_h_deg"] == pytest.approx(math.degrees(math.atan(320 / 8000)), abs=0.01)
+    assert figures["ddta_phase_h_deg"] == pytest.approx(math.degrees(math.atan(320 / 4000)), abs=0.02)
+    assert figures["ta_gm_l_ns"] == pytest.approx(2.0, rel=0.01)
+    assert figures["ta_gm_h_ns"] == pytest.approx(17.0, rel=0.01)
+
+
+def test_post_ddta_ranges_not_swapped(tmp_path):
+    write_ddta(tmp_path, poles=(8000.0, 2000.0))
+    figures = figures_of(run_post("post_ddta.py", tmp_path))
+    assert figures["ta_phase_l_deg"] == pytest.approx(math.degrees(math.atan(40 / 8000)), abs=0.01)
+    assert figures["ta_phase_h_deg"] == pytest.approx(math.degrees(math.atan(320 / 2000)), abs=0.01)
+
+
+def test_post_ddta_fails(tmp_path):
+    write_ddta(tmp_path)
+    (tmp_path / "ddta_h.txt").unlink()
+    assert_fails(run_post("post_ddta.py", tmp_path))
+    assert_fails(run_post("post_ddta.py", None))
+
+    write_ddta(tmp_path)
+    table = measure.read_table(tmp_path / "ddta_l.txt")
+    table["gm_ta"] = np.abs(table["gm_ta"])
+    write_table(tmp_path / "ddta_l.txt", table)
+    assert_fails(run_post("post_ddta.py", tmp_path))
+
+    write_ddta(tmp_path)
+    lines = (tmp_path / "ddta_l.txt").read_text().splitlines()
+    lines[5] = lines[5][:-20]
+    (tmp_path / "ddta_l.txt").write_text("\n".join(lines) + "\n")
+    assert_fails(run_post("post_ddta.py", tmp_path))

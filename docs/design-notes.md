@@ -75,6 +75,28 @@ unless another run is named.
   now 50 deg); the loop now crosses at 8.5 kHz at tt. They also cost headroom: the gain at +100 mV
   of input falls to 28 dB at ss_cold, and THD at ff 0 C rose from 0.49 to 1.29 %; neither is
   traced yet.
+- **fo ratio across mismatch at ss_cold.** The 30 fixed-seed samples spread fo_H/fo_L from 6.77
+  to 10.04 at ss_cold (sigma 0.84) against 7.62-7.99 at tt and 8.05-8.26 at ff_hot. Switching
+  mismatch off one class at a time (each class's devices given mult = 1e8 in the model's mismatch
+  term, same seeds): TA devices 0.86, bulk-path devices 0.84, bias 0.85, DDA core devices
+  (M1-M22) 0.098; the input pair and the PPF2 pair alone 0.40. The DDA offsets, bulk-referred and
+  so divided by eta, move W3, BPC and LP by up to 46 mV (sample 8: W3 +45 mV, LP -46 mV). The
+  follower currents of the bulk path are exponential in those levels, so each bulk's corner between
+  follower and capacitor summing moves by a factor of 2 to 4. At ss_cold that corner (about
+  100 Hz) lies between fo_L and fo_H, so range L's gains move with the offsets and range H's do
+  not; at tt and ff_hot both ranges sit below it and the error is common to both. Headroom is
+  not the cause: with the followers 16 times wider (bulk 95 mV under VDD) samples 1, 6, 8 and 11
+  still read 6.94, 6.98, 9.22 and 8.55.
+  Attempts, ss_cold, 30 samples, ratio sigma: followers 4 times wider, 0.60 (but the pair's
+  junction at ff_hot rises to 1.25 nA against 9.7 nA of follower current); CB 2 pF, 1.03; CB
+  0.5 pF, 0.63; both 0.5 pF and wider followers, 0.56. None closes the row (sigma about 0.1 is
+  needed), so the bulk path is unchanged. The cure is a smaller DDA offset (pair and PPF2 area) or a
+  bulk path whose corner lies above fo_H at ss_cold, which the pfet followers cannot carry there
+  (under 0.1 pA per square at 4 UT of headroom).
+- **Q across mismatch, by class at tt.** Over the same 30 seeds at tt, Q sigma (L, H) is 0.044,
+  0.053; without bulk-path mismatch 0.026, 0.036; without the TA's 0.038, 0.047; without the DDA
+  core's 0.041, 0.046. The bulk path's pull-up mirrors remain the largest share at tt; at ss_cold
+  the offsets above dominate (Q sigma 0.105, 0.156).
 - **No model past L = 20 um.** An nfet_01v8_lvt at L = 32 um has no model bin (ngspice:
   could not find a valid modelname); bins end near L = 20 um.
 - **Bench loop broken by an inductor.** A 1e15 H inductor from W to FB left ngspice without an
@@ -115,6 +137,23 @@ unless another run is named.
   10-18, and longer pfets carry no current at ss_cold).
 - **Tail headroom at ss_cold.** The tail's VSD was 99 mV at ss_cold, range H. Fix: pair widened from
   400 to 480 um, 104 mV.
+
+- **Excess phase, second round.** With the wire and well loads now on every internal node (CW*,
+  from a 12/0.18 x 4 pfet that extracted 7.3 fF of n-well), the new `ddta` bench read a TA lag of
+  6.5 and 7.3 deg at 40 and 320 Hz at tt, 7.2 and 8.2 deg at ss_cold (second integrator, ISET2).
+  The D nodes were the slow ones (about 450 Hz in range L at tt, 11 fo): 224 um2 of nfet gate on
+  each, and a positive feedback of alpha 0.5 that leaves them only a third of the diode's
+  conductance. Units of the same W/L at a quarter of the area (1.4/4 under 1.4/0.5) gave 3.7-4.5
+  deg; the cross pair cut to one unit (alpha 0.25) with three-unit copies, so that the gain is
+  still one, gave 2.2-3.1 deg; the P diode's self-cascode tops at half width gave 1.7-2.8 deg.
+  Narrowing the P stack as well left P at 95 mV at ss_cold in range H and squeezed the copy, and
+  L = 0.15 in the P stack lost the output resistance at ff_hot (LP gain -2.9 dB), so the stack is
+  54/0.18 x 3 instead, which lifts P to 106 mV. The price is gm*Rout (the copies carry 1.8 times
+  the current) and four times the mismatch area of the diode nodes.
+- **Q by the current ratio.** With the lag under 3 deg, ISET2:ISET1 = 0.66 gave Q of 0.62-0.70.
+  The ISET2 slices are now 606 um wide (0.83 of ISET1), which sets Q at 0.69-0.72 at tt and ff_hot
+  and 0.71-0.78 at ss_cold, where the DDA adds about 3.6 deg at 320 Hz; IREF0 = 5.1 nA centres
+  fo_H at 322 Hz at tt.
 
 ## Bias
 
