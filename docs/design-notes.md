@@ -90,13 +90,23 @@ unless another run is named.
   Attempts, ss_cold, 30 samples, ratio sigma: followers 4 times wider, 0.60 (but the pair's
   junction at ff_hot rises to 1.25 nA against 9.7 nA of follower current); CB 2 pF, 1.03; CB
   0.5 pF, 0.63; both 0.5 pF and wider followers, 0.56. None closes the row (sigma about 0.1 is
-  needed), so the bulk path is unchanged. The cure is a smaller DDA offset (pair and PPF2 area) or a
+  needed), so the followers and CB are unchanged. The cure is a smaller DDA offset (pair and PPF2 area) or a
   bulk path whose corner lies above fo_H at ss_cold, which the pfet followers cannot carry there
   (under 0.1 pA per square at 4 UT of headroom).
-- **Q across mismatch, by class at tt.** Over the same 30 seeds at tt, Q sigma (L, H) is 0.044,
+  After the TA rework below (lower currents with IREF0 = 5.1 nA) and the wider mirrors, the same
+  run reads 6.60-10.30 (sigma 0.94) at ss_cold, 7.62-7.93 at tt and 7.80-7.97 at ff_hot; the row
+  stays missed at ss_cold.
+- **Q across mismatch, by class at tt.** Over the same 30 seeds at tt, Q sigma (L, H) was 0.044,
   0.053; without bulk-path mismatch 0.026, 0.036; without the TA's 0.038, 0.047; without the DDA
-  core's 0.041, 0.046. The bulk path's pull-up mirrors remain the largest share at tt; at ss_cold
-  the offsets above dominate (Q sigma 0.105, 0.156).
+  core's 0.041, 0.046. Inside the bulk path the pull-up mirrors (MD, MU) carry it: without their
+  mismatch 0.030, 0.039; without MN's or MF's it barely moves. At ss_cold the offsets above
+  dominate (Q sigma 0.105, 0.156). Attempts on the rows q_mm_L and q_mm_H, tt, 30 samples:
+  the TA rework below, 0.043, 0.051 (no change, since alpha 0.25 weighs the smaller loads' mismatch
+  less); mirrors of the same W/L at 4 times the area (24/0.3), 0.049, 0.047; mirrors 4 times wider
+  (48/0.15 in fours), 0.035, 0.044, kept; 8 times wider, 0.033, 0.044. With 48 um the rows read
+  0.587-0.798 and 0.590-0.856 at tt, 0.623-0.768 and 0.651-0.811 at ff_hot, and 0.38-1.04 and
+  0.21-1.31 at ss_cold. The wider mirrors cost 1 dB of DDA gain at ff, 70 C, 0.55 V (67.5 dB) and
+  1.5 deg of loop margin at tt (50.9 deg); at ss_cold the ratio sigma rose from 0.80 to 0.94.
 - **No model past L = 20 um.** An nfet_01v8_lvt at L = 32 um has no model bin (ngspice:
   could not find a valid modelname); bins end near L = 20 um.
 - **Bench loop broken by an inductor.** A 1e15 H inductor from W to FB left ngspice without an
@@ -154,6 +164,12 @@ unless another run is named.
   The ISET2 slices are now 606 um wide (0.83 of ISET1), which sets Q at 0.69-0.72 at tt and ff_hot
   and 0.71-0.78 at ss_cold, where the DDA adds about 3.6 deg at 320 Hz; IREF0 = 5.1 nA centres
   fo_H at 322 Hz at tt.
+
+- **Pass-band gains.** |BP(fo)| and |HP(10 fo)| are now own rows (the ac post read HP at 20 fo
+  before). They read 0.38-1.51 dB and 0.40-2.54 dB over the corners and ranges, against 0.5 dB.
+  The BP error follows the integrators' total excess phase (about 0.2 dB a degree); with the TA at
+  1.5-2.7 deg, the rest is the DDA's closed loop (the ddta bench's DDTA lag less the TA's: 1.2 deg
+  at 320 Hz at tt, 3.7 deg at ss_cold), and HP at 3.2 kHz in range H also sees the DDA's peaking.
 
 ## Bias
 
