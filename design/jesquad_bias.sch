@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 420 -670 0 0 {name=l53 sig_type=std_logic lab=ISET2}
 C {devices/lab_pin.sym} 380 -700 0 0 {name=l54 sig_type=std_logic lab=GATE_ISET}
 C {devices/lab_pin.sym} 420 -730 0 0 {name=l55 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 -700 0 0 {name=l56 sig_type=std_logic lab=WELL}
-T {ISET2 slice, 0.83 of ISET1: sets Q with the effective C1 and C2} 460 -720 0 0 0.2 0.2 {}
+T {ISET2 slice, 0.83 of ISET1: Q trim; C2eff/(2 C1eff) is 1.05, the rest is DDA lag} 460 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -700 0 0 {name=MS22 L=0.875 W=606 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -670 0 0 {name=l57 sig_type=std_logic lab=ISET2}
 C {devices/lab_pin.sym} 780 -700 0 0 {name=l58 sig_type=std_logic lab=GATE_HIGH}

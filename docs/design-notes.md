@@ -160,10 +160,15 @@ unless another run is named.
   L = 0.15 in the P stack lost the output resistance at ff_hot (LP gain -2.9 dB), so the stack is
   54/0.18 x 3 instead, which lifts P to 106 mV. The price is gm*Rout (the copies carry 1.8 times
   the current) and four times the mismatch area of the diode nodes.
-- **Q by the current ratio.** With the lag under 3 deg, ISET2:ISET1 = 0.66 gave Q of 0.62-0.70.
-  The ISET2 slices are now 606 um wide (0.83 of ISET1), which sets Q at 0.69-0.72 at tt and ff_hot
-  and 0.71-0.78 at ss_cold, where the DDA adds about 3.6 deg at 320 Hz; IREF0 = 5.1 nA centres
-  fo_H at 322 Hz at tt.
+- **Q by the current ratio, not yet.** With the lag under 3 deg, ISET2:ISET1 = 0.66 gave Q of
+  0.62-0.70. The integrating nodes measure C1eff = 6.70 pF and C2eff = 14.02 pF at tt (ddta bench
+  with the next DDA's Y input, plus the 0.5 pF LP load and wires), so C2eff/(2 C1eff) = 1.05 and
+  Q would be 0.707 at that ratio with no excess phase. At 1.05 (slices of 767 um) the filter reads
+  Q of 0.77-0.81 at tt and up to 0.90 at ss_cold, because each DDTA still lags 2.3-3.6 deg at tt and up to 6.4 deg at ss_cold in range H, of
+  which the DDA's closed loop gives 0.1-3.7 deg. The ISET2 slices are therefore 606 um wide (0.83
+  of ISET1), which gives Q of 0.69-0.72 at tt and ff_hot and 0.71-0.78 at ss_cold; the ratio alone
+  would give 0.63, so about 10 % of Q still comes from excess phase. IREF0 = 5.1 nA centres fo_H
+  at 322 Hz at tt.
 
 - **Pass-band gains.** |BP(fo)| and |HP(10 fo)| are now own rows (the ac post read HP at 20 fo
   before). They read 0.38-1.51 dB and 0.40-2.54 dB over the corners and ranges, against 0.5 dB.
