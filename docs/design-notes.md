@@ -160,6 +160,9 @@ unless another run is named.
   L = 0.15 in the P stack lost the output resistance at ff_hot (LP gain -2.9 dB), so the stack is
   54/0.18 x 3 instead, which lifts P to 106 mV. The price is gm*Rout (the copies carry 1.8 times
   the current) and four times the mismatch area of the diode nodes.
+  The lag left, 1.5-2.7 deg, still puts the TA's poles together at about 21 fo at ss_cold in
+  range H, not at 100 fo. Without the cross pair (alpha 0, four-unit copies) the lag fell to
+  0.4-1.5 deg, but fo_H/fo_L at ss_cold fell to 7.34, under its row, so alpha stays at 0.25.
 - **Q by the current ratio, not yet.** With the lag under 3 deg, ISET2:ISET1 = 0.66 gave Q of
   0.62-0.70. The integrating nodes measure C1eff = 6.70 pF and C2eff = 14.02 pF at tt (ddta bench
   with the next DDA's Y input, plus the 0.5 pF LP load and wires), so C2eff/(2 C1eff) = 1.05 and
