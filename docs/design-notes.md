@@ -90,9 +90,12 @@ unless another run is named.
   Attempts, ss_cold, 30 samples, ratio sigma: followers 4 times wider, 0.60 (but the pair's
   junction at ff_hot rises to 1.25 nA against 9.7 nA of follower current); CB 2 pF, 1.03; CB
   0.5 pF, 0.63; both 0.5 pF and wider followers, 0.56. None closes the row (sigma about 0.1 is
-  needed), so the followers and CB are unchanged. The cure is a smaller DDA offset (pair and PPF2 area) or a
-  bulk path whose corner lies above fo_H at ss_cold, which the pfet followers cannot carry there
-  (under 0.1 pA per square at 4 UT of headroom).
+  needed), so the followers and CB are unchanged. A smaller DDA offset alone will not do: the
+  same seeds with the mismatch of every DDA core device divided by two (4 times the area) still
+  read sigma 0.44, and the pair and PPF2 pair alone at 4 times the area 0.55. The follower corner
+  moves 15 times from ss_cold to tt, so no follower current keeps it outside fo_L to fo_H at every
+  corner; the fix needs a bulk path whose summing does not change between the two ranges, which
+  is an architecture change and needs its own design review.
   After the TA rework below (lower currents with IREF0 = 5.1 nA) and the wider mirrors, the same
   run reads 6.60-10.30 (sigma 0.94) at ss_cold, 7.62-7.93 at tt and 7.80-7.97 at ff_hot; the row
   stays missed at ss_cold.
