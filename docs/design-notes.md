@@ -75,6 +75,41 @@ unless another run is named.
   now 50 deg); the loop now crosses at 8.5 kHz at tt. They also cost headroom: the gain at +100 mV
   of input falls to 28 dB at ss_cold, and THD at ff 0 C rose from 0.49 to 1.29 %; neither is
   traced yet.
+- **fo ratio across mismatch at ss_cold.** The 30 fixed-seed samples spread fo_H/fo_L from 6.77
+  to 10.04 at ss_cold (sigma 0.84) against 7.62-7.99 at tt and 8.05-8.26 at ff_hot. Switching
+  mismatch off one class at a time (each class's devices given mult = 1e8 in the model's mismatch
+  term, same seeds): TA devices 0.86, bulk-path devices 0.84, bias 0.85, DDA core devices
+  (M1-M22) 0.098; the input pair and the PPF2 pair alone 0.40. The DDA offsets, bulk-referred and
+  so divided by eta, move W3, BPC and LP by up to 46 mV (sample 8: W3 +45 mV, LP -46 mV). The
+  follower currents of the bulk path are exponential in those levels, so each bulk's corner between
+  follower and capacitor summing moves by a factor of 2 to 4. At ss_cold that corner (about
+  100 Hz) lies between fo_L and fo_H, so range L's gains move with the offsets and range H's do
+  not; at tt and ff_hot both ranges sit below it and the error is common to both. Headroom is
+  not the cause: with the followers 16 times wider (bulk 95 mV under VDD) samples 1, 6, 8 and 11
+  still read 6.94, 6.98, 9.22 and 8.55.
+  Attempts, ss_cold, 30 samples, ratio sigma: followers 4 times wider, 0.60 (but the pair's
+  junction at ff_hot rises to 1.25 nA against 9.7 nA of follower current); CB 2 pF, 1.03; CB
+  0.5 pF, 0.63; both 0.5 pF and wider followers, 0.56. None closes the row (sigma about 0.1 is
+  needed), so the followers and CB are unchanged. A smaller DDA offset alone will not do: the
+  same seeds with the mismatch of every DDA core device divided by two (4 times the area) still
+  read sigma 0.44, and the pair and PPF2 pair alone at 4 times the area 0.55. The follower corner
+  moves 15 times from ss_cold to tt, so no follower current keeps it outside fo_L to fo_H at every
+  corner; the fix needs a bulk path whose summing does not change between the two ranges, which
+  is an architecture change and needs its own design review.
+  After the TA rework below (lower currents with IREF0 = 5.1 nA) and the wider mirrors, the same
+  run reads 6.60-10.30 (sigma 0.94) at ss_cold, 7.62-7.93 at tt and 7.80-7.97 at ff_hot; the row
+  stays missed at ss_cold.
+- **Q across mismatch, by class at tt.** Over the same 30 seeds at tt, Q sigma (L, H) was 0.044,
+  0.053; without bulk-path mismatch 0.026, 0.036; without the TA's 0.038, 0.047; without the DDA
+  core's 0.041, 0.046. Inside the bulk path the pull-up mirrors (MD, MU) carry it: without their
+  mismatch 0.030, 0.039; without MN's or MF's it barely moves. At ss_cold the offsets above
+  dominate (Q sigma 0.105, 0.156). Attempts on the rows q_mm_L and q_mm_H, tt, 30 samples:
+  the TA rework below, 0.043, 0.051 (no change, since alpha 0.25 weighs the smaller loads' mismatch
+  less); mirrors of the same W/L at 4 times the area (24/0.3), 0.049, 0.047; mirrors 4 times wider
+  (48/0.15 in fours), 0.035, 0.044, kept; 8 times wider, 0.033, 0.044. With 48 um the rows read
+  0.587-0.798 and 0.590-0.856 at tt, 0.623-0.768 and 0.651-0.811 at ff_hot, and 0.38-1.04 and
+  0.21-1.31 at ss_cold. The wider mirrors cost 1 dB of DDA gain at ff, 70 C, 0.55 V (67.5 dB) and
+  1.5 deg of loop margin at tt (50.9 deg); at ss_cold the ratio sigma rose from 0.80 to 0.94.
 - **No model past L = 20 um.** An nfet_01v8_lvt at L = 32 um has no model bin (ngspice:
   could not find a valid modelname); bins end near L = 20 um.
 - **Bench loop broken by an inductor.** A 1e15 H inductor from W to FB left ngspice without an
@@ -115,6 +150,37 @@ unless another run is named.
   10-18, and longer pfets carry no current at ss_cold).
 - **Tail headroom at ss_cold.** The tail's VSD was 99 mV at ss_cold, range H. Fix: pair widened from
   400 to 480 um, 104 mV.
+
+- **Excess phase, second round.** With the wire and well loads now on every internal node (CW*,
+  from a 12/0.18 x 4 pfet that extracted 7.3 fF of n-well), the new `ddta` bench read a TA lag of
+  6.5 and 7.3 deg at 40 and 320 Hz at tt, 7.2 and 8.2 deg at ss_cold (second integrator, ISET2).
+  The D nodes were the slow ones (about 450 Hz in range L at tt, 11 fo): 224 um2 of nfet gate on
+  each, and a positive feedback of alpha 0.5 that leaves them only a third of the diode's
+  conductance. Units of the same W/L at a quarter of the area (1.4/4 under 1.4/0.5) gave 3.7-4.5
+  deg; the cross pair cut to one unit (alpha 0.25) with three-unit copies, so that the gain is
+  still one, gave 2.2-3.1 deg; the P diode's self-cascode tops at half width gave 1.7-2.8 deg.
+  Narrowing the P stack as well left P at 95 mV at ss_cold in range H and squeezed the copy, and
+  L = 0.15 in the P stack lost the output resistance at ff_hot (LP gain -2.9 dB), so the stack is
+  54/0.18 x 3 instead, which lifts P to 106 mV. The price is gm*Rout (the copies carry 1.8 times
+  the current) and four times the mismatch area of the diode nodes.
+  The lag left, 1.5-2.7 deg, still puts the TA's poles together at about 21 fo at ss_cold in
+  range H, not at 100 fo. Without the cross pair (alpha 0, four-unit copies) the lag fell to
+  0.4-1.5 deg, but fo_H/fo_L at ss_cold fell to 7.34, under its row, so alpha stays at 0.25.
+- **Q by the current ratio, not yet.** With the lag under 3 deg, ISET2:ISET1 = 0.66 gave Q of
+  0.62-0.70. The integrating nodes measure C1eff = 6.70 pF and C2eff = 14.02 pF at tt (ddta bench
+  with the next DDA's Y input, plus the 0.5 pF LP load and wires), so C2eff/(2 C1eff) = 1.05 and
+  Q would be 0.707 at that ratio with no excess phase. At 1.05 (slices of 767 um) the filter reads
+  Q of 0.77-0.81 at tt and up to 0.90 at ss_cold, because each DDTA still lags 2.3-3.6 deg at tt and up to 6.4 deg at ss_cold in range H, of
+  which the DDA's closed loop gives 0.1-3.7 deg. The ISET2 slices are therefore 606 um wide (0.83
+  of ISET1), which gives Q of 0.69-0.72 at tt and ff_hot and 0.71-0.78 at ss_cold; the ratio alone
+  would give 0.63, so about 10 % of Q still comes from excess phase. IREF0 = 5.1 nA centres fo_H
+  at 322 Hz at tt.
+
+- **Pass-band gains.** |BP(fo)| and |HP(10 fo)| are now own rows (the ac post read HP at 20 fo
+  before). They read 0.38-1.51 dB and 0.40-2.54 dB over the corners and ranges, against 0.5 dB.
+  The BP error follows the integrators' total excess phase (about 0.2 dB a degree); with the TA at
+  1.5-2.7 deg, the rest is the DDA's closed loop (the ddta bench's DDTA lag less the TA's: 1.2 deg
+  at 320 Hz at tt, 3.7 deg at ss_cold), and HP at 3.2 kHz in range H also sees the DDA's peaking.
 
 ## Bias
 
