@@ -20,9 +20,6 @@ xspare vdd 0 vcm vcm vcm vcm w3 w3 vcm ib3 0 jesquad_ddta
 set wr_singlescale
 set wr_vecnames
 op
-let m1 = @m.xdut.xdda.xm9.msky130_fd_pr__nfet_01v8_lvt[gm]/@m.xdut.xdda.xm5.msky130_fd_pr__nfet_01v8_lvt[gm]
-let m2 = @m.xdut.xdda.xm7.msky130_fd_pr__pfet_01v8[gm]/@m.xdut.xdda.xm1.msky130_fd_pr__pfet_01v8[gm]
-print m1 m2
 ac dec 10 1u 10meg
 let h = -v(w)/v(fb)
 let beta = mag(v(xdut.xdda.bulk2)/v(fb))

@@ -5,7 +5,8 @@
 xdda VDD VSS Y1 Y2 Y3 FB W IB jesquad_dda
 xta VDD VSS W VCM O ISET jesquad_ta
 
-* ESTIMATED WIRE LOADS, removed once the drawn core is extracted
+* ESTIMATED WIRE LOADS between the drawn leaves and beyond them; this level is not drawn, so
+* they stay beside each leaf's extracted wiring
 cwire_w W VSS 20f
 cwire_fb FB VSS 10f
 cwire_o O VSS 20f
