@@ -38,7 +38,19 @@ typ: netlists venv
 corners: netlists venv
 	signoff run $(CONFIG)
 
-core model datasheet:
+# DRAWN CORE: layout, its sign-off, then the amplifier rows on the extracted leaves
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORNERS := tt ss_cold ff_hot
+
+core: netlists venv
+	cd build && magic -dnull -noconsole -rcfile $(MAGICRC) ../layout/jesquad_ddta.tcl > layout.log
+	@grep '^DRC' build/layout.log
+	signoff run signoff/ddta_core.toml -j 2 --out build/core_run
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) dda loop --corner $$corner -j 2 --out build/core_sim_$$corner || exit 1; \
+	done
+
+model datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 test: netlists venv

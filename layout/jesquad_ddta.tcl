@@ -50,11 +50,11 @@ array set size {
 # SPACING, in microns
 set gap_x      1.4   ;# between cells of a row; keeps unrelated n-wells 1.27 apart
 set track_w    0.34
-set track_p    0.7
+set track_p    1.0
 set via_w      0.26
 set via_end    0.1   ;# metal past a via along the wire, for the adjacent-side enclosure
 set chan_edge  0.8   ;# from a row's cells to its nearest track
-set trunk_p    0.8
+set trunk_p    1.0
 set trunk_edge 2.0
 set cap_max    30.0  ;# the generator's largest MIM side
 set pad_gap    1.4   ;# MIM plate to its top-plate landing pad
@@ -128,12 +128,12 @@ proc pitch {kind w l} {
     return $pitch_cache($key)
 }
 
-# One MOS cell: its size, and the nets on D G S B
-proc mos {inst kind W L nf nets} {
+# One MOS cell: its size, the nets on D G S B, and whether drain and source change sides
+proc mos {inst kind W L nf nets {flip 0}} {
     global cell
     set w [expr {$W / double($nf)}]
     set b [gencell $inst $kind w $w l $L nf $nf guard 1 viagb 100]
-    set cell($inst) [list mos $kind $w $L $nf $nets [expr {[lindex $b 2] - [lindex $b 0]}] [expr {[lindex $b 3] - [lindex $b 1]}]]
+    set cell($inst) [list mos $kind $w $L $nf $nets [expr {[lindex $b 2] - [lindex $b 0]}] [expr {[lindex $b 3] - [lindex $b 1]}] $flip]
     if {$nf > 1} {pitch $kind $w $L}
     return $inst
 }
@@ -149,7 +149,7 @@ proc mim {inst W L nets} {
         set bw [expr {[lindex $b 2] - [lindex $b 0]}]
         set bh [expr {[lindex $b 3] - [lindex $b 1]}]
         set cell($name) [list mim c [expr {$W / $n}] [expr {$L / $n}] 1 $nets $bw \
-            [expr {$bh + [u 1.8] + [u $pad_gap] + [u 1.6]}]]
+            [expr {$bh + [u 1.8] + [u $pad_gap] + [u 1.6]}] 0]
         lappend units $name
     }
     return $units
@@ -158,7 +158,7 @@ proc mim {inst W L nets} {
 # Exits of a cell placed with its frame's lower left at x y: {net up|down x y}
 proc place {inst x y} {
     global cell polycont pitch_cache
-    lassign $cell($inst) type kind w l nf nets bw bh
+    lassign $cell($inst) type kind w l nf nets bw bh flip
     select cell $inst
     if {[info exists ::env(DRC_WHY)]} {puts "PLACE $inst $x $y $bw $bh"}
     if {$type == "mim"} {
@@ -196,6 +196,10 @@ proc place {inst x y} {
         set ys [expr {$cy - [u [expr {$w / 2.0 - 0.2}]]}]
     }
 
+    if {$flip} {
+        lassign [list $ys $yd] yd ys
+    }
+
     # drains and sources: one bar each on metal2
     set dlist {}
     set slist {}
@@ -224,14 +228,32 @@ proc place {inst x y} {
     paintbox metal1 [expr {$ring_r - $padh / 2}] $gbot [expr {$ring_r + $padh / 2}] $gtop
     via via1 $ring_r $gtop
 
-    # bulk: the ring's bottom side
-    via via1 [lindex $dlist 0] $ring_b
+    # bulk: the ring's bottom side, beside the drop that leaves downwards
+    set xd [lindex $dlist 0]
+    set xs [lindex $slist 0]
+    set xb [expr {$flip ? $xs : $xd}]
+    via via1 $xb $ring_b
 
+    lassign [exits $inst] ed eg es eb
     return [list \
-        [list $d up [lindex $dlist 0] $yd] \
-        [list $g up $ring_r $gtop] \
-        [list $s down [lindex $slist 0] $ys] \
-        [list $bulk down [lindex $dlist 0] $ring_b]]
+        [list $d [lindex $ed 1] $xd $yd] \
+        [list $g [lindex $eg 1] $ring_r $gtop] \
+        [list $s [lindex $es 1] $xs $ys] \
+        [list $bulk [lindex $eb 1] $xb $ring_b]]
+}
+
+# Nets and the ways they leave a cell
+proc exits {inst} {
+    global cell
+    lassign $cell($inst) type kind w l nf nets bw bh flip
+    if {$type == "mim"} {
+        return [list [list [lindex $nets 0] up] [list [lindex $nets 1] down]]
+    }
+    lassign $nets d g s bulk
+    if {$flip} {
+        return [list [list $d down] [list $g up] [list $s up] [list $bulk down]]
+    }
+    return [list [list $d up] [list $g up] [list $s down] [list $bulk down]]
 }
 
 # MIM landings: the top plate on metal4 to a pad above, the bottom plate on metal3 below
@@ -280,12 +302,13 @@ proc draw {top rows ports} {
         foreach inst [lindex $rows $r] {
             lassign $cell($inst) type kind w l nf nets bw bh
             set height($r) [expr {max($height($r), $bh)}]
-            if {$type == "mim"} {
-                lappend lower([expr {$r + 1}]) [lindex $nets 0]
-                lappend upper($r) [lindex $nets 1]
-            } else {
-                lappend lower([expr {$r + 1}]) [lindex $nets 0] [lindex $nets 1]
-                lappend upper($r) [lindex $nets 2] [lindex $nets 3]
+            foreach exit [exits $inst] {
+                lassign $exit net dir
+                if {$dir == "up"} {
+                    lappend lower([expr {$r + 1}]) $net
+                } else {
+                    lappend upper($r) $net
+                }
             }
         }
     }
@@ -331,9 +354,19 @@ proc draw {top rows ports} {
         set xmax [expr {max($xmax, $x)}]
     }
 
-    # trunks and tracks
+    # trunks and tracks: the shortest trunks nearest the cells, so that local nets stay short
+    set order {}
+    foreach net [array names tracks] {
+        set ys {}
+        foreach t $tracks($net) {
+            lassign $t c side
+            lappend ys $track($c,$side,$net)
+        }
+        lappend order [list $net [expr {[tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys]}]]
+    }
     set k 0
-    foreach net [lsort [array names tracks]] {
+    foreach entry [lsort -integer -index 1 [lsort -index 0 $order]] {
+        set net [lindex $entry 0]
         set xt ""
         if {[llength $tracks($net)] > 1} {
             set xt [expr {-[u $trunk_edge] - $k * [u $trunk_p]}]
@@ -401,9 +434,9 @@ load jesquad_dda -force
 box values 0 0 0 0
 
 proc sz {name} { global size; return $size($name) }
-proc m {inst kind sizename nets} {
+proc m {inst kind sizename nets {flip 0}} {
     lassign [sz $sizename] W L nf
-    return [mos $inst $kind $W $L $nf $nets]
+    return [mos $inst $kind $W $L $nf $nets $flip]
 }
 proc half {inst kind sizename nets} {
     lassign [sz $sizename] W L nf
@@ -430,13 +463,13 @@ lappend rows [list \
     [m XM11 p XM11 {C A VDD VDD}] \
     [m XM12 p XM12 {D B VDD VDD}] \
     [m XM17A p XM17A {E1 E VDD VDD}] \
-    [m XM17B p XM17B {E E E1 VDD}] \
+    [m XM17B p XM17B {E E E1 VDD} 1] \
     [m XM18A p XM18A {X1 E VDD VDD}] \
-    [m XM18B p XM18B {X E X1 VDD}] \
+    [m XM18B p XM18B {X E X1 VDD} 1] \
     [m XM21A p XM21A {F1 F VDD VDD}] \
-    [m XM21B p XM21B {F F F1 VDD}] \
+    [m XM21B p XM21B {F F F1 VDD} 1] \
     [m XM20A p XM20A {W1 F VDD VDD}] \
-    [m XM20B p XM20B {W F W1 VDD}]]
+    [m XM20B p XM20B {W F W1 VDD} 1]]
 lappend rows [list \
     [half DP1 p XM1 {VDD VDD VDD VDD}] \
     [half XM1A p XM1 {A A VDD BULK1}] \
@@ -459,17 +492,17 @@ foreach group {{{Y1 1Y1} {Y3 1Y3}} {{Y2 2Y2} {FB 2FB}}} bulk {BULK1 BULK2} {
     set followers {}
     foreach pair $group {
         lassign $pair in k
-        lappend sinks [m XMN${k}A n MN [list P$k $in SN${k}1 VSS]] [m XMN${k}B n MN [list SN${k}1 $in VSS VSS]]
+        lappend sinks [m XMN${k}A n MN [list P$k $in SN${k}1 VSS]] [m XMN${k}B n MN [list SN${k}1 $in VSS VSS] 1]
         lappend mirrors \
             [m XMD${k}A p MD [list SD${k}1 P$k VDD VDD]] \
-            [m XMD${k}B p MD [list SD${k}2 P$k SD${k}1 VDD]] \
+            [m XMD${k}B p MD [list SD${k}2 P$k SD${k}1 VDD] 1] \
             [m XMD${k}C p MD [list SD${k}3 P$k SD${k}2 VDD]] \
-            [m XMD${k}D p MD [list P$k P$k SD${k}3 VDD]] \
+            [m XMD${k}D p MD [list P$k P$k SD${k}3 VDD] 1] \
             [m XMU${k}A p MU [list SU${k}1 P$k VDD VDD]] \
-            [m XMU${k}B p MU [list SU${k}2 P$k SU${k}1 VDD]] \
+            [m XMU${k}B p MU [list SU${k}2 P$k SU${k}1 VDD] 1] \
             [m XMU${k}C p MU [list SU${k}3 P$k SU${k}2 VDD]] \
-            [m XMU${k}D p MU [list $bulk P$k SU${k}3 VDD]]
-        lappend followers [m XMF${k}A p MF [list SF${k}1 $in $bulk VDD]] [m XMF${k}B p MF [list VSS $in SF${k}1 VDD]]
+            [m XMU${k}D p MU [list $bulk P$k SU${k}3 VDD] 1]
+        lappend followers [m XMF${k}A p MF [list SF${k}1 $in $bulk VDD]] [m XMF${k}B p MF [list VSS $in SF${k}1 VDD] 1]
     }
     lappend rows $sinks $mirrors $followers
 }
@@ -491,27 +524,27 @@ set rows {}
 lappend rows [list \
     [m XM12 n TA_XM12 {G INN VSS VSS}] \
     [m XM3 n TA_XM3 {X3 D1 VSS VSS}] \
-    [m XM3C n TA_XM3C {D1 D1 X3 VSS}] \
+    [m XM3C n TA_XM3C {D1 D1 X3 VSS} 1] \
     [m XM10 n TA_SINK {X10 D1 VSS VSS}] \
-    [m XM10C n TA_CASC {D2 D1 X10 VSS}] \
-    [m XM9C n TA_CASC {D1 D2 X9 VSS}] \
+    [m XM10C n TA_CASC {D2 D1 X10 VSS} 1] \
+    [m XM9C n TA_CASC {D1 D2 X9 VSS} 1] \
     [m XM9 n TA_SINK {X9 D2 VSS VSS}] \
-    [m XM4C n TA_XM4C {D2 D2 X4 VSS}] \
+    [m XM4C n TA_XM4C {D2 D2 X4 VSS} 1] \
     [m XM4 n TA_XM4 {X4 D2 VSS VSS}]]
 lappend rows [list \
     [m XM6 n TA_SINK {X6 D1 VSS VSS}] \
-    [m XM6C n TA_CASC {O D1 X6 VSS}] \
-    [m XM5C n TA_CASC {P D2 X5 VSS}] \
+    [m XM6C n TA_CASC {O D1 X6 VSS} 1] \
+    [m XM5C n TA_CASC {P D2 X5 VSS} 1] \
     [m XM5 n TA_SINK {X5 D2 VSS VSS}]]
 lappend rows [list \
     [m XM11 p TA_XM11 {G G VDD VDD}] \
     [m XM7L1 p TA_LOAD {Y7A P VDD VDD}] \
-    [m XM7L2 p TA_LOAD {Y7B P Y7A VDD}] \
+    [m XM7L2 p TA_LOAD {Y7B P Y7A VDD} 1] \
     [m XM7L3 p TA_LOAD {Y7 P Y7B VDD}] \
-    [m XM7C p TA_XM7C {P P Y7 Y7}] \
-    [m XM8C p TA_XM8C {O P Y8 Y8}] \
+    [m XM7C p TA_XM7C {P P Y7 Y7} 1] \
+    [m XM8C p TA_XM8C {O P Y8 Y8} 1] \
     [m XM8L3 p TA_LOAD {Y8 P Y8B VDD}] \
-    [m XM8L2 p TA_LOAD {Y8B P Y8A VDD}] \
+    [m XM8L2 p TA_LOAD {Y8B P Y8A VDD} 1] \
     [m XM8L1 p TA_LOAD {Y8A P VDD VDD}]]
 lappend rows [list \
     [m XM1 p TA_XM1 {D1 G ISET INP}] \
