@@ -45,10 +45,10 @@ CORNERS := tt ss_cold ff_hot
 core: netlists venv
 	cd build && magic -dnull -noconsole -rcfile $(MAGICRC) ../layout/jesquad_ddta.tcl > layout.log
 	@grep '^DRC' build/layout.log
-	signoff run signoff/ddta_core.toml -j 2 --out build/core_run
+	@status=0; signoff run signoff/ddta_core.toml -j 2 --out build/core_run || status=$$?; \
 	for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) dda loop --corner $$corner -j 2 --out build/core_sim_$$corner || exit 1; \
-	done
+	done; exit $$status
 
 model datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1

@@ -1,50 +1,108 @@
-# SIZES: total W, L and fingers of every device, as in the leaf schematics
+# SIZES: total W, L and fingers of every device (MIM: W and L), as in the leaf schematics;
+# dummies take their neighbours' entries
 array set size {
-    XMB     {8 16 1}
-    XM3     {16 16 1}
-    XM4     {16 16 1}
-    XM22    {32 16 1}
-    XM1     {36 0.18 6}
-    XM2     {36 0.18 6}
-    XM7     {24 0.18 4}
-    XM8     {24 0.18 4}
-    MN      {2.8 13.3 1}
-    MD      {12 0.15 1}
-    MU      {12 0.15 1}
-    MF      {96 0.16 16}
-    XM11    {48 0.18 8}
-    XM12    {48 0.18 8}
-    XM5     {3 3 1}
-    XM6     {3 3 1}
-    XM9     {1.8 3 1}
-    XM10    {1.8 3 1}
-    XM15    {3 3 1}
-    XM16    {3 3 1}
-    XM17A   {8 0.15 1}
-    XM17B   {32 0.15 4}
-    XM18A   {8 0.15 1}
-    XM18B   {32 0.15 4}
-    XM22    {32 16 1}
-    XM21A   {16 0.15 2}
-    XM21B   {64 0.15 8}
-    XM20A   {80 0.15 8}
-    XM20B   {320 0.15 32}
-    XM19    {64 4 4}
-    CB      {22.4 22.4}
-    XCC     {40 40}
-    TA_XM1  {480 0.25 24}
-    TA_XM2  {480 0.25 24}
-    TA_XM11 {0.42 1 1}
-    TA_XM12 {0.42 15 1}
-    TA_XM3  {11.2 8 4}
-    TA_XM4  {11.2 8 4}
-    TA_XM3C {22.4 1 8}
-    TA_XM4C {22.4 1 8}
-    TA_SINK {5.6 8 2}
-    TA_CASC {11.2 1 4}
-    TA_LOAD {36 0.18 3}
-    TA_XM7C {192 0.18 1}
-    TA_XM8C {192 0.18 1}
+    XMB      {8.0 16 1}
+    XM3      {16 16 1}
+    XM4      {16 16 1}
+    XM1      {36 0.18 6}
+    XM2      {36 0.18 6}
+    XM7      {24 0.18 4}
+    XM8      {24 0.18 4}
+    XCB1Y1   {22.4 22.4}
+    XMN1Y1A  {2.8 13.3 1}
+    XMN1Y1B  {2.8 13.3 1}
+    XMD1Y1A  {12 0.15 1}
+    XMD1Y1B  {12 0.15 1}
+    XMD1Y1C  {12 0.15 1}
+    XMD1Y1D  {12 0.15 1}
+    XMU1Y1A  {12 0.15 1}
+    XMU1Y1B  {12 0.15 1}
+    XMU1Y1C  {12 0.15 1}
+    XMU1Y1D  {12 0.15 1}
+    XMF1Y1A  {96 0.16 16}
+    XMF1Y1B  {96 0.16 16}
+    XCB1Y3   {22.4 22.4}
+    XMN1Y3A  {2.8 13.3 1}
+    XMN1Y3B  {2.8 13.3 1}
+    XMD1Y3A  {12 0.15 1}
+    XMD1Y3B  {12 0.15 1}
+    XMD1Y3C  {12 0.15 1}
+    XMD1Y3D  {12 0.15 1}
+    XMU1Y3A  {12 0.15 1}
+    XMU1Y3B  {12 0.15 1}
+    XMU1Y3C  {12 0.15 1}
+    XMU1Y3D  {12 0.15 1}
+    XMF1Y3A  {96 0.16 16}
+    XMF1Y3B  {96 0.16 16}
+    XCB2Y2   {22.4 22.4}
+    XMN2Y2A  {2.8 13.3 1}
+    XMN2Y2B  {2.8 13.3 1}
+    XMD2Y2A  {12 0.15 1}
+    XMD2Y2B  {12 0.15 1}
+    XMD2Y2C  {12 0.15 1}
+    XMD2Y2D  {12 0.15 1}
+    XMU2Y2A  {12 0.15 1}
+    XMU2Y2B  {12 0.15 1}
+    XMU2Y2C  {12 0.15 1}
+    XMU2Y2D  {12 0.15 1}
+    XMF2Y2A  {96 0.16 16}
+    XMF2Y2B  {96 0.16 16}
+    XCB2FB   {22.4 22.4}
+    XMN2FBA  {2.8 13.3 1}
+    XMN2FBB  {2.8 13.3 1}
+    XMD2FBA  {12 0.15 1}
+    XMD2FBB  {12 0.15 1}
+    XMD2FBC  {12 0.15 1}
+    XMD2FBD  {12 0.15 1}
+    XMU2FBA  {12 0.15 1}
+    XMU2FBB  {12 0.15 1}
+    XMU2FBC  {12 0.15 1}
+    XMU2FBD  {12 0.15 1}
+    XMF2FBA  {96 0.16 16}
+    XMF2FBB  {96 0.16 16}
+    XM11     {48 0.18 8}
+    XM12     {48 0.18 8}
+    XM5      {3 3 1}
+    XM6      {3 3 1}
+    XM9      {1.8 3 1}
+    XM10     {1.8 3 1}
+    XM15     {3 3 1}
+    XM16     {3 3 1}
+    XM17A    {8 0.15 1}
+    XM17B    {32 0.15 4}
+    XM18A    {8 0.15 1}
+    XM18B    {32 0.15 4}
+    XM22     {32 16 1}
+    XM21A    {16 0.15 2}
+    XM21B    {64 0.15 8}
+    XM20A    {80 0.15 8}
+    XM20B    {320 0.15 32}
+    XM19     {64 4 4}
+    XCC      {40 40}
+    TA_XM1   {480 0.25 24}
+    TA_XM2   {480 0.25 24}
+    TA_XM11  {0.42 1 1}
+    TA_XM12  {0.42 15 1}
+    TA_XM3   {11.2 8 4}
+    TA_XM3C  {22.4 1 8}
+    TA_XM4   {11.2 8 4}
+    TA_XM4C  {22.4 1 8}
+    TA_XM9   {5.6 8 2}
+    TA_XM9C  {11.2 1 4}
+    TA_XM10  {5.6 8 2}
+    TA_XM10C {11.2 1 4}
+    TA_XM6   {5.6 8 2}
+    TA_XM6C  {11.2 1 4}
+    TA_XM5   {5.6 8 2}
+    TA_XM5C  {11.2 1 4}
+    TA_XM7L1 {36 0.18 3}
+    TA_XM7L2 {36 0.18 3}
+    TA_XM7L3 {36 0.18 3}
+    TA_XM7C  {192 0.18 1}
+    TA_XM8L1 {36 0.18 3}
+    TA_XM8L2 {36 0.18 3}
+    TA_XM8L3 {36 0.18 3}
+    TA_XM8C  {192 0.18 1}
 }
 
 # SPACING, in microns
@@ -160,7 +218,6 @@ proc place {inst x y} {
     global cell polycont pitch_cache
     lassign $cell($inst) type kind w l nf nets bw bh flip
     select cell $inst
-    if {[info exists ::env(DRC_WHY)]} {puts "PLACE $inst $x $y $bw $bh"}
     if {$type == "mim"} {
         move to [expr {$x / 200.0}]um [expr {($y + [u 1.8]) / 200.0}]um
         return [mim_wires $inst $nets]
@@ -433,7 +490,9 @@ set staged 0
 load jesquad_dda -force
 box values 0 0 0 0
 
-proc sz {name} { global size; return $size($name) }
+# size entries of the TA carry the prefix TA_
+set prefix ""
+proc sz {name} { global size prefix; return $size($prefix$name) }
 proc m {inst kind sizename nets {flip 0}} {
     lassign [sz $sizename] W L nf
     return [mos $inst $kind $W $L $nf $nets $flip]
@@ -492,26 +551,24 @@ foreach group {{{Y1 1Y1} {Y3 1Y3}} {{Y2 2Y2} {FB 2FB}}} bulk {BULK1 BULK2} {
     set followers {}
     foreach pair $group {
         lassign $pair in k
-        lappend sinks [m XMN${k}A n MN [list P$k $in SN${k}1 VSS]] [m XMN${k}B n MN [list SN${k}1 $in VSS VSS] 1]
+        lappend sinks [m XMN${k}A n XMN${k}A [list P$k $in SN${k}1 VSS]] [m XMN${k}B n XMN${k}B [list SN${k}1 $in VSS VSS] 1]
         lappend mirrors \
-            [m XMD${k}A p MD [list SD${k}1 P$k VDD VDD]] \
-            [m XMD${k}B p MD [list SD${k}2 P$k SD${k}1 VDD] 1] \
-            [m XMD${k}C p MD [list SD${k}3 P$k SD${k}2 VDD]] \
-            [m XMD${k}D p MD [list P$k P$k SD${k}3 VDD] 1] \
-            [m XMU${k}A p MU [list SU${k}1 P$k VDD VDD]] \
-            [m XMU${k}B p MU [list SU${k}2 P$k SU${k}1 VDD] 1] \
-            [m XMU${k}C p MU [list SU${k}3 P$k SU${k}2 VDD]] \
-            [m XMU${k}D p MU [list $bulk P$k SU${k}3 VDD] 1]
-        lappend followers [m XMF${k}A p MF [list SF${k}1 $in $bulk VDD]] [m XMF${k}B p MF [list VSS $in SF${k}1 VDD] 1]
+            [m XMD${k}A p XMD${k}A [list SD${k}1 P$k VDD VDD]] \
+            [m XMD${k}B p XMD${k}B [list SD${k}2 P$k SD${k}1 VDD] 1] \
+            [m XMD${k}C p XMD${k}C [list SD${k}3 P$k SD${k}2 VDD]] \
+            [m XMD${k}D p XMD${k}D [list P$k P$k SD${k}3 VDD] 1] \
+            [m XMU${k}A p XMU${k}A [list SU${k}1 P$k VDD VDD]] \
+            [m XMU${k}B p XMU${k}B [list SU${k}2 P$k SU${k}1 VDD] 1] \
+            [m XMU${k}C p XMU${k}C [list SU${k}3 P$k SU${k}2 VDD]] \
+            [m XMU${k}D p XMU${k}D [list $bulk P$k SU${k}3 VDD] 1]
+        lappend followers [m XMF${k}A p XMF${k}A [list SF${k}1 $in $bulk VDD]] [m XMF${k}B p XMF${k}B [list VSS $in SF${k}1 VDD] 1]
     }
     lappend rows $sinks $mirrors $followers
 }
 
-lassign [sz CB] cbw cbl
-lappend rows [concat [mim XCB1Y1 $cbw $cbl {Y1 BULK1}] [mim XCB2Y2 $cbw $cbl {Y2 BULK2}]]
-lappend rows [concat [mim XCB2FB $cbw $cbl {FB BULK2}] [mim XCB1Y3 $cbw $cbl {Y3 BULK1}]]
-lassign [sz XCC] ccw ccl
-lappend rows [mim XCC $ccw $ccl {W X}]
+lappend rows [concat [mim XCB1Y1 {*}[sz XCB1Y1] {Y1 BULK1}] [mim XCB2Y2 {*}[sz XCB2Y2] {Y2 BULK2}]]
+lappend rows [concat [mim XCB2FB {*}[sz XCB2FB] {FB BULK2}] [mim XCB1Y3 {*}[sz XCB1Y3] {Y3 BULK1}]]
+lappend rows [mim XCC {*}[sz XCC] {W X}]
 
 draw jesquad_dda $rows {VDD VSS Y1 Y2 Y3 FB W IB}
 finish jesquad_dda
@@ -520,35 +577,36 @@ finish jesquad_dda
 # The pair's two wells stand side by side on one row; the mirror halves mirror each other.
 load jesquad_ta -force
 box values 0 0 0 0
+set prefix TA_
 set rows {}
 lappend rows [list \
-    [m XM12 n TA_XM12 {G INN VSS VSS}] \
-    [m XM3 n TA_XM3 {X3 D1 VSS VSS}] \
-    [m XM3C n TA_XM3C {D1 D1 X3 VSS} 1] \
-    [m XM10 n TA_SINK {X10 D1 VSS VSS}] \
-    [m XM10C n TA_CASC {D2 D1 X10 VSS} 1] \
-    [m XM9C n TA_CASC {D1 D2 X9 VSS} 1] \
-    [m XM9 n TA_SINK {X9 D2 VSS VSS}] \
-    [m XM4C n TA_XM4C {D2 D2 X4 VSS} 1] \
-    [m XM4 n TA_XM4 {X4 D2 VSS VSS}]]
+    [m XM12 n XM12 {G INN VSS VSS}] \
+    [m XM3 n XM3 {X3 D1 VSS VSS}] \
+    [m XM3C n XM3C {D1 D1 X3 VSS} 1] \
+    [m XM10 n XM10 {X10 D1 VSS VSS}] \
+    [m XM10C n XM10C {D2 D1 X10 VSS} 1] \
+    [m XM9C n XM9C {D1 D2 X9 VSS} 1] \
+    [m XM9 n XM9 {X9 D2 VSS VSS}] \
+    [m XM4C n XM4C {D2 D2 X4 VSS} 1] \
+    [m XM4 n XM4 {X4 D2 VSS VSS}]]
 lappend rows [list \
-    [m XM6 n TA_SINK {X6 D1 VSS VSS}] \
-    [m XM6C n TA_CASC {O D1 X6 VSS} 1] \
-    [m XM5C n TA_CASC {P D2 X5 VSS} 1] \
-    [m XM5 n TA_SINK {X5 D2 VSS VSS}]]
+    [m XM6 n XM6 {X6 D1 VSS VSS}] \
+    [m XM6C n XM6C {O D1 X6 VSS} 1] \
+    [m XM5C n XM5C {P D2 X5 VSS} 1] \
+    [m XM5 n XM5 {X5 D2 VSS VSS}]]
 lappend rows [list \
-    [m XM11 p TA_XM11 {G G VDD VDD}] \
-    [m XM7L1 p TA_LOAD {Y7A P VDD VDD}] \
-    [m XM7L2 p TA_LOAD {Y7B P Y7A VDD} 1] \
-    [m XM7L3 p TA_LOAD {Y7 P Y7B VDD}] \
-    [m XM7C p TA_XM7C {P P Y7 Y7} 1] \
-    [m XM8C p TA_XM8C {O P Y8 Y8} 1] \
-    [m XM8L3 p TA_LOAD {Y8 P Y8B VDD}] \
-    [m XM8L2 p TA_LOAD {Y8B P Y8A VDD} 1] \
-    [m XM8L1 p TA_LOAD {Y8A P VDD VDD}]]
+    [m XM11 p XM11 {G G VDD VDD}] \
+    [m XM7L1 p XM7L1 {Y7A P VDD VDD}] \
+    [m XM7L2 p XM7L2 {Y7B P Y7A VDD} 1] \
+    [m XM7L3 p XM7L3 {Y7 P Y7B VDD}] \
+    [m XM7C p XM7C {P P Y7 Y7} 1] \
+    [m XM8C p XM8C {O P Y8 Y8} 1] \
+    [m XM8L3 p XM8L3 {Y8 P Y8B VDD}] \
+    [m XM8L2 p XM8L2 {Y8B P Y8A VDD} 1] \
+    [m XM8L1 p XM8L1 {Y8A P VDD VDD}]]
 lappend rows [list \
-    [m XM1 p TA_XM1 {D1 G ISET INP}] \
-    [m XM2 p TA_XM2 {D2 G ISET INN}]]
+    [m XM1 p XM1 {D1 G ISET INP}] \
+    [m XM2 p XM2 {D2 G ISET INN}]]
 
 draw jesquad_ta $rows {VDD VSS INP INN O ISET}
 finish jesquad_ta

@@ -133,3 +133,36 @@ unless another run is named.
 - **Loop gain inside the filter.** Opened inside the filter, each DDA's return ratio is below 1 at
   low frequency, because the integrator loops pass through the same amplifier. The loop bench reads
   the margin where the return ratio last falls through 1.
+
+## Layout
+
+The DDA and the TA are drawn by `layout/jesquad_ddta.tcl` from the kit's Magic generators, in rows
+of cells with a metal1 routing channel between rows and metal2 trunks at the left.
+
+- **Cells refused on top of each other.** Magic will not place a cell on an exact copy of itself,
+  so every second generator cell of equal size was never placed and the first LVS saw half the
+  devices. Each new cell now waits two internal units from the last one until the rows are placed.
+- **Via enclosure and notches.** Magic's full rules found via1 with 0.055 um of metal1 on every side
+  (via.5a wants 0.085 on one), landings of a single-finger device's drain and source 0.12 um apart
+  (met1.2), and 0.01 um bumps of those landings on 0.3 um tracks, which left 0.12 um notches
+  between two vias of one net. Fix: a 0.32 um metal1 pad under each via1, drain and source landings
+  at opposite ends of a finger of 1 um or more, and 0.34 um tracks. via2 needed its own metal2 pad
+  (via2.4a).
+- **MIM landing too near its plate.** The top plate's landing on metal3 stood 1.0 um from the MIM
+  edge, under the 1.34 um that capm.11 asks of unrelated metal3. It now stands 1.6 um away.
+- **CC larger than the generator.** The generator draws at most 30 um a side, and CC is 40 x 40 um.
+  It is drawn as four 20 x 20 um units in parallel, which LVS merges; their perimeter adds about 1 %
+  (3.26 against 3.23 pF).
+- **Device probes on the extraction.** The dda and dc benches read device gm and currents through
+  @m probes. The extracted leaves renumber their devices, so ngspice stopped and the gain, margin
+  and bias rows were lost with them. The probes now sit in their own benches (ppf, junction), read
+  with --schematic; the dda and dc benches run on the extraction.
+- **Phase margin lost to wiring.** With the leaves extracted the loop's margin at ff_hot fell from
+  53.3 to 43.7 deg (dda bench 55.0 to 46.0). Removing the extracted capacitors net by net showed no
+  single cause: nodes A to E and BULK2 each cost 1.5 to 3 deg, mostly from the drain and gate bars
+  over their own devices and from couplings such as A to B (14 fF). Series stacks that alternate
+  their drain side, short trunks placed nearest the cells and wider track pitch gained only
+  0.6 deg (44.3 deg). The row loop_pm is listed as missed on the extracted core.
+- **Wells.** The extraction carries each n-well as a capacitor to the substrate: BULK1 and BULK2
+  have 47 and 49 fF to VSS (four split wells each, with their wiring), INP and INN 41 and 54 fF,
+  against the 0.4 pF that the schematic held on each bulk before the layout.
