@@ -499,6 +499,7 @@ proc m {inst kind sizename nets {flip 0}} {
 }
 proc half {inst kind sizename nets} {
     lassign [sz $sizename] W L nf
+    if {$nf % 2} {error "$sizename: a cross-quad half takes nf/2 fingers, so nf must be even"}
     return [mos $inst $kind [expr {$W / 2.0}] $L [expr {$nf / 2}] $nets]
 }
 
