@@ -190,7 +190,7 @@ proc pitch {kind w l} {
 proc mos {inst kind W L nf nets {flip 0}} {
     global cell
     set w [expr {$W / double($nf)}]
-    set b [gencell $inst $kind w $w l $L nf $nf guard 1 viagb 100]
+    set b [gencell $inst $kind w $w l $L nf $nf guard 1]
     set cell($inst) [list mos $kind $w $L $nf $nets [expr {[lindex $b 2] - [lindex $b 0]}] [expr {[lindex $b 3] - [lindex $b 1]}] $flip]
     if {$nf > 1} {pitch $kind $w $L}
     return $inst
@@ -273,22 +273,29 @@ proc place {inst x y} {
     if {[llength $dlist] > 1} {wire metal2 [lindex $dlist 0] $yd [lindex $dlist end] $yd}
     if {[llength $slist] > 1} {wire metal2 [lindex $slist 0] $ys [lindex $slist end] $ys}
 
-    # gate pads: top and bottom rows joined on the ring's right side
+    # gate pads: the top row; under L = 0.26 the generator alternates fingers between top and
+    # bottom contacts, so there the bottom row joins the top one on the ring's right side
     set gy [u [expr {$w / 2.0 + $polycont($kind)}]]
     set gtop [expr {$cy + $gy}]
     set gbot [expr {$cy - $gy}]
     set padh [u 0.23]
     set gx0 [expr {[lindex $gates 0] - [u 0.145]}]
-    foreach yy [list $gtop $gbot] {
-        paintbox metal1 $gx0 [expr {$yy - $padh / 2}] [expr {$ring_r + $padh / 2}] [expr {$yy + $padh / 2}]
+    set gx1 [expr {$ring_r + $padh / 2}]
+    paintbox metal1 $gx0 [expr {$gtop - $padh / 2}] $gx1 [expr {$gtop + $padh / 2}]
+    if {$nf > 1 && $l < 0.26} {
+        paintbox metal1 [expr {$ring_r - $padh / 2}] $gbot $gx1 $gtop
+    } else {
+        # bottom pads kept only to their minimum metal1 area
+        set gx1 [expr {max([lindex $gates end] + [u 0.145], $gx0 + [u 0.5])}]
     }
-    paintbox metal1 [expr {$ring_r - $padh / 2}] $gbot [expr {$ring_r + $padh / 2}] $gtop
+    paintbox metal1 $gx0 [expr {$gbot - $padh / 2}] $gx1 [expr {$gbot + $padh / 2}]
     via via1 $ring_r $gtop
 
-    # bulk: the ring's bottom side, beside the drop that leaves downwards
+    # bulk: one contact on the ring's bottom side, beside the drop that leaves downwards
     set xd [lindex $dlist 0]
     set xs [lindex $slist 0]
     set xb [expr {$flip ? $xs : $xd}]
+    via mcon $xb $ring_b [u 0.17]
     via via1 $xb $ring_b
 
     lassign [exits $inst] ed eg es eb
@@ -345,7 +352,12 @@ proc mim_wires {inst nets} {
 # above, sources, bulks and bottom plates downwards. A channel keeps the exits from below in its
 # lower half and those from above in its upper half, one metal1 track a net, so that no two
 # metal2 drops cross. Nets met in more than one half-channel join on a metal2 trunk at the left.
-proc draw {top rows ports} {
+# Pairs of nets in antiphase keep an empty track or trunk between them
+proc apart {a b pairs} {
+    return [expr {[lsearch $pairs [list $a $b]] >= 0 || [lsearch $pairs [list $b $a]] >= 0}]
+}
+
+proc draw {top rows ports pairs} {
     global cell gap_x track_p track_w chan_edge trunk_p trunk_edge
     set nrows [llength $rows]
 
@@ -376,7 +388,10 @@ proc draw {top rows ports} {
     for {set c 0} {$c <= $nrows} {incr c} {
         set y [expr {$y + [u $chan_edge]}]
         foreach side {lower upper} {
+            set last ""
             foreach net [lsort -unique [set ${side}($c)]] {
+                if {[apart $net $last $pairs]} {set y [expr {$y + [u $track_p]}]}
+                set last $net
                 set track($c,$side,$net) $y
                 lappend tracks($net) [list $c $side]
                 set y [expr {$y + [u $track_p]}]
@@ -422,10 +437,13 @@ proc draw {top rows ports} {
         lappend order [list $net [expr {[tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys]}]]
     }
     set k 0
+    set last ""
     foreach entry [lsort -integer -index 1 [lsort -index 0 $order]] {
         set net [lindex $entry 0]
         set xt ""
         if {[llength $tracks($net)] > 1} {
+            if {[apart $net $last $pairs]} {incr k}
+            set last $net
             set xt [expr {-[u $trunk_edge] - $k * [u $trunk_p]}]
             incr k
             set ys {}
@@ -571,7 +589,7 @@ lappend rows [concat [mim XCB1Y1 {*}[sz XCB1Y1] {Y1 BULK1}] [mim XCB2Y2 {*}[sz X
 lappend rows [concat [mim XCB2FB {*}[sz XCB2FB] {FB BULK2}] [mim XCB1Y3 {*}[sz XCB1Y3] {Y3 BULK1}]]
 lappend rows [mim XCC {*}[sz XCC] {W X}]
 
-draw jesquad_dda $rows {VDD VSS Y1 Y2 Y3 FB W IB}
+draw jesquad_dda $rows {VDD VSS Y1 Y2 Y3 FB W IB} {{A B} {C D} {D E} {BULK1 BULK2} {P1Y1 P1Y3} {P2Y2 P2FB}}
 finish jesquad_dda
 
 # TA
@@ -609,7 +627,7 @@ lappend rows [list \
     [m XM1 p XM1 {D1 G ISET INP}] \
     [m XM2 p XM2 {D2 G ISET INN}]]
 
-draw jesquad_ta $rows {VDD VSS INP INN O ISET}
+draw jesquad_ta $rows {VDD VSS INP INN O ISET} {{D1 D2} {INP INN}}
 finish jesquad_ta
 
 quit -noprompt
