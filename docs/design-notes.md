@@ -157,12 +157,14 @@ of cells with a metal1 routing channel between rows and metal2 trunks at the lef
   @m probes. The extracted leaves renumber their devices, so ngspice stopped and the gain, margin
   and bias rows were lost with them. The probes now sit in their own benches (ppf, junction), read
   with --schematic; the dda and dc benches run on the extraction.
-- **Phase margin lost to wiring.** With the leaves extracted the loop's margin at ff_hot fell from
-  53.3 to 43.7 deg (dda bench 55.0 to 46.0). Removing the extracted capacitors net by net showed no
-  single cause: nodes A to E and BULK2 each cost 1.5 to 3 deg, mostly from the drain and gate bars
-  over their own devices and from couplings such as A to B (14 fF). Series stacks that alternate
-  their drain side, short trunks placed nearest the cells and wider track pitch gained only
-  0.6 deg (44.3 deg). The row loop_pm is listed as missed on the extracted core.
+- **Phase margin lost to wiring.** With the leaves first extracted the loop's margin at ff_hot fell
+  from 53.3 to 43.7 deg (dda bench 55.0 to 46.0). Removing the extracted capacitors net by net
+  showed no single cause: nodes A to E and BULK2 each cost 1.5 to 3 deg, from the drain and gate
+  bars over their own devices and from couplings between antiphase nets (A to B 14 fF, BULK1 to
+  BULK2 18 fF on neighbouring tracks). Series stacks now alternate their drain side so that inner
+  nodes stay in one channel, the shortest trunks sit nearest the cells, antiphase nets keep an
+  empty track between them, and only the generator's alternating gate contacts get a bottom bar.
+  The margin is back to 45.2 deg at ff_hot (dda bench 47.4), 0.2 deg above the row.
 - **Wells.** The extraction carries each n-well as a capacitor to the substrate: BULK1 and BULK2
   have 47 and 49 fF to VSS (four split wells each, with their wiring), INP and INN 41 and 54 fF,
   against the 0.4 pF that the schematic held on each bulk before the layout.
