@@ -170,5 +170,5 @@ of cells with a metal1 routing channel between rows and metal2 trunks at the lef
   schematic. The bias tree is not part of the drawn core, so its netlist is now a spice include of
   the bench (a fixture), and the row passes on the extracted leaves (71.4 dB at ff_hot).
 - **Wells.** The extraction carries each n-well as a capacitor to the substrate: BULK1 and BULK2
-  have 47 and 49 fF to VSS (four split wells each, with their wiring), INP and INN 41 and 54 fF,
+  have 56 and 66 fF to VSS (four split wells each, with their wiring), INP and INN 41 and 55 fF,
   against the 0.4 pF that the schematic held on each bulk before the layout.
