@@ -11,7 +11,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists venv typ corners core model datasheet test clean
+.PHONY: all netlists layout venv typ corners core model datasheet test clean
 
 all: netlists
 
@@ -31,21 +31,28 @@ build/%.spice: design/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*" >&2; rm -f $@; exit 1; }
 
 # TYPICAL CORNER, ONE RANGE
-typ: netlists venv
+typ: netlists layout venv
 	signoff sim $(CONFIG) ac --corner tt --samples 0 | $(PYTHON) benches/pick_range.py $(RANGE)
 
 # EVERY BINDING ROW AT EVERY CORNER AND IN THE MISMATCH RUN
-corners: netlists venv
+corners: netlists layout venv
 	signoff run $(CONFIG)
 	$(PYTHON) benches/corner_table.py $(CONFIG) build/signoff/jesquad/spec/values.csv
 
 # DRAWN CORE: layout, its sign-off, then the amplifier rows on the extracted leaves
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORNERS := tt ss_cold ff_hot
+LAYOUTS := build/layout/jesquad_dda.gds build/layout/jesquad_ta.gds
 
-core: netlists venv
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/jesquad_ddta.tcl
+	@mkdir -p build/layout
 	cd build && magic -dnull -noconsole -rcfile $(MAGICRC) ../layout/jesquad_ddta.tcl > layout.log
 	@grep '^DRC' build/layout.log
+	@for gds in $(LAYOUTS); do [ -s $$gds ] || { echo "the layout script wrote no $$gds" >&2; exit 1; }; done
+
+core: netlists layout venv
 	@status=0; signoff run signoff/ddta_core.toml -j 2 --out build/core_run || status=$$?; \
 	for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) dda loop --corner $$corner -j 2 --out build/core_sim_$$corner || exit 1; \
@@ -54,7 +61,7 @@ core: netlists venv
 model datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
-test: netlists venv
+test: netlists layout venv
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
