@@ -434,14 +434,109 @@ def test_post_loop_minimum_both_orders(tmp_path):
     assert_fails(run_post("post_loop.py", tmp_path))
 
 
+PPF_GAINS = {"g5": 1.0, "g9": 0.5, "g11": 2.0, "g6": 1.0, "g10": 0.7, "g12": 2.0,
+             "g1": 1.0, "g7": 0.6, "gb1": 0.3, "g2": 1.0, "g8": 0.4, "gb2": 0.3}
+
+
+def ppf_nodes(bulk1, bulk2, gains, reactive=0.0):
+    """Node voltages of the two PPF pairs for given bulk voltages, all turned by one phase.
+
+    A: g1*a + g7*b + gb1*bulk1 = 0; B: g2*b + g8*a + gb2*bulk2 = 0;
+    C: g5*c + g9*d + g11*a = 0; D: g6*d + g10*c + g12*b = 0. A capacitor on C turns its own
+    conductance by reactive.
+    """
+    g = gains
+    a, b = np.linalg.solve([[g["g1"], g["g7"]], [g["g8"], g["g2"]]],
+                           [-g["gb1"] * bulk1, -g["gb2"] * bulk2])
+    c, d = np.linalg.solve([[g["g5"] * complex(1, reactive), g["g9"]], [g["g10"], g["g6"]]],
+                           [-g["g11"] * a, -g["g12"] * b])
+    turn = complex(0.2, 1.0)
+    return {"frequency": [10.0], **{name: [value * turn] for name, value in
+                                    zip(("a", "b", "c", "d", "bulk1", "bulk2"),
+                                        (a, b, c, d, bulk1, bulk2))}}
+
+
+def write_dda_run(folder, gains=PPF_GAINS, second_bulks=(1.0, 0.2), reactive=0.0,
+                  operating_point=(0.55, 0.50, 0.52)):
+    write_table(folder / "ppf_fb.txt", ppf_nodes(0.01, 1.0, gains, reactive))
+    write_table(folder / "ppf_y1.txt", ppf_nodes(*second_bulks, gains, reactive))
+    vdd, bulk1, bulk2 = operating_point
+    write_table(folder / "dda_op.txt", {"vdd": [vdd], "vdd_v": [vdd], "bulk1_v": [bulk1],
+                                        "bulk2_v": [bulk2]})
+
+
 def test_post_dda(run_copy):
+    write_dda_run(run_copy)
     pm, fu = two_pole_margin(3000, 0.1, 520.0)
     figures = figures_of(run_post("post_dda.py", run_copy))
     assert figures["gain_db"] == pytest.approx(20 * math.log10(3000), abs=0.01)
     assert figures["pm_deg"] == pytest.approx(pm, abs=0.5)
     assert figures["fu_hz"] == pytest.approx(fu, rel=0.02)
+    # lag step of the case: pole 1 kHz, zero 2 kHz, so the middle in dB lies at their geometric mean
+    assert figures["bulk_corner_hz"] == pytest.approx(math.sqrt(1e3 * 2e3), rel=0.02)
+    assert figures["m1_c"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["m1_d"] == pytest.approx(0.7, rel=1e-3)
+    assert figures["m2_a"] == pytest.approx(0.6, rel=1e-3)
+    assert figures["m2_b"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["m1"] == figures["m1_d"]
+    assert figures["m2"] == figures["m2_a"]
+    assert figures["bulk_headroom_mv"] == pytest.approx(30.0)
+
+
+def test_post_dda_worst_side_both_orders(run_copy):
+    swapped = dict(PPF_GAINS, g9=0.7, g10=0.5, g7=0.4, g8=0.6)
+    write_dda_run(run_copy, gains=swapped, operating_point=(0.55, 0.52, 0.50))
+    figures = figures_of(run_post("post_dda.py", run_copy))
+    assert figures["m1"] == figures["m1_c"] == pytest.approx(0.7, rel=1e-3)
+    assert figures["m2"] == figures["m2_b"] == pytest.approx(0.6, rel=1e-3)
+    assert figures["bulk_headroom_mv"] == pytest.approx(30.0)
+
+
+def test_post_dda_ppf_sign(run_copy):
+    write_dda_run(run_copy, gains=dict(PPF_GAINS, g9=-0.5, g7=-0.6))
+    figures = figures_of(run_post("post_dda.py", run_copy))
+    assert figures["m1_c"] == pytest.approx(-0.5, rel=1e-3)
+    assert figures["m2_a"] == pytest.approx(-0.6, rel=1e-3)
+
+
+def test_post_dda_bulk_step_up(run_copy):
+    write_dda_run(run_copy)
     table = measure.read_table(CASES / "dda.txt")
-    table["h"] = -table["h"]
+    freq = table["frequency"]
+    table["bulk"] = 0.3 * (1 + 1j * freq / 50.0) / (1 + 1j * freq / 200.0)
+    write_table(run_copy / "dda.txt", table)
+    figures = figures_of(run_post("post_dda.py", run_copy))
+    assert figures["bulk_corner_hz"] == pytest.approx(100.0, rel=0.02)
+
+
+@pytest.mark.parametrize("damage", [
+    "negative loop", "flat bulk", "no bulk", "dependent excitations", "reactive nodes",
+    "missing node", "missing excitation", "two rows", "missing operating point"])
+def test_post_dda_fails(run_copy, damage):
+    write_dda_run(run_copy)
+    table = measure.read_table(CASES / "dda.txt")
+    if damage == "negative loop":
+        table["h"] = -table["h"]
+    elif damage == "flat bulk":
+        table["bulk"] = np.full(len(table["frequency"]), 0.5 + 0j)
+    elif damage == "no bulk":
+        del table["bulk"]
+    elif damage == "dependent excitations":
+        write_dda_run(run_copy, second_bulks=(0.02, 2.0))
+    elif damage == "reactive nodes":
+        write_dda_run(run_copy, reactive=0.5)
+    elif damage == "missing node":
+        nodes = measure.read_table(run_copy / "ppf_y1.txt")
+        del nodes["d"]
+        write_table(run_copy / "ppf_y1.txt", nodes)
+    elif damage == "missing excitation":
+        (run_copy / "ppf_fb.txt").unlink()
+    elif damage == "two rows":
+        nodes = measure.read_table(run_copy / "ppf_fb.txt")
+        write_table(run_copy / "ppf_fb.txt", {name: np.repeat(values, 2) * (
+            [1, 2] if name == "frequency" else 1) for name, values in nodes.items()})
+    elif damage == "missing operating point":
+        (run_copy / "dda_op.txt").unlink()
     write_table(run_copy / "dda.txt", table)
     assert_fails(run_post("post_dda.py", run_copy))
 
