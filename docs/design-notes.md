@@ -88,6 +88,50 @@ unless another run is named.
 - **Start-up creep.** With pseudo-resistors the outputs crept with the bulk time constant, and LP
   was still 31 mV from its operating point after 200 ms at tt and 187 mV at ss_cold. The follower
   pairs settle the bulks in milliseconds: start-up takes 5-25 ms at every corner.
+- **Margins with estimated loads.** The internal nodes carried no wire load, and the bulks carried
+  0.4 pF guesses. Every internal node now has an ideal capacitor named CW* (A to F, the self-cascode
+  midpoints E1, F1, X1 and W1, and both bulks), its basis written beside it: 0.32 fF for each
+  diffusion on the node, 120 aF/um2 of n-well for the pair's wells, about 10 fF for each MIM bottom
+  plate (12.37 aF/um2 and 41 aF/um of metal 3), and 10-30 fF of wire. The bulks come to 78 fF by
+  area and carry 0.1 pF. With these loads the DDA's margin at ff_hot was 51.4 deg (loop 49.4 deg)
+  and its gain at ff, 70 C, 0.55 V was 68.8 dB, against the design's own margins of 55 deg, 50 deg
+  and 69 dB. At ff_hot 20 fF cost 0.94 deg on D, 0.67 on E, 0.63 on C, 0.42 on B and 0.25 on A, and
+  under 0.05 deg on X, W, F and the midpoints. Attempts:
+  - PPF1 devices (M5, M6, M9, M10, M15, M16) at L = 1.5, half their gate area on C and D: 56.9 deg
+    at ff_hot, but the gain at ff 0.55 V fell to 67.4 dB (and the noise rose to 134 uV with the
+    gain changes below). At L = 2
+    with the gain changes below, 52.8 deg. Dropped.
+  - CC from 3.2 to 4.1 pF: 57.2 deg at ff_hot and 56.0 deg in the loop, but no change at tt
+    (58.4 deg), where the bulk's hand-over lies at the crossing (below).
+  - Output source top M20B at L = 0.2 and 0.25: the longer top needs more VSG, W1 rises and M20A
+    drops into triode; gain -4.5 dB and 17 deg, then a negative margin, at ff_hot. Dropped.
+  - M18B alone at L = 0.2: the E mirror's ratio moved and the first stage lost its balance
+    (m1 3 to 11). Dropped.
+  - Kept: CC 4.1 pF, and each self-cascode top at 8 times its bottom (M20B 640 um with M21B 128 um,
+    M17B and M18B 64 um), which raises each bottom's VSD and the output resistance. Gain 70.1 dB at
+    ff 0.55 V and 72.1-78.0 dB at the corners; margin 55.6 deg at ff_hot, 56.7 deg at ff 0.55 V;
+    loop 54.2 deg at ff_hot. The cost is the crossing at ss_cold (6.0 to 4.8 kHz), which raised
+    lp_q_H at ss_cold from 0.801 to 0.809 (limit 0.813): Q_H there climbs as the DDA's crossing
+    there falls (0.814 with CC 4.1 pF alone), so no further CC is spent.
+- **The bulk's hand-over sits at the loop crossing.** The dda bench's bulk_corner_hz (where
+  |v(bulk2)/v(FB)| in dB is halfway between its 1 Hz and 1 MHz levels) reads 3.97 kHz at tt,
+  316 Hz at ss_cold, 34.4 kHz at ff_hot and 11.2 kHz at ff 0.55 V, against loop crossings of 7.9,
+  4.8, 13.6 and 9.0 kHz. The transfer falls from its follower level (0.74-0.77) to its capacitor
+  level (0.44) through that band and lags by 18 deg at the crossing at tt, 11 deg at ff_hot and
+  15 deg at ff 0.55 V (+2 deg at ss_cold). This is the largest single phase loss in the loop and
+  lies in the bulk path; a hand-over at least ten times away from the crossing at every corner
+  would return most of it.
+- **E mirror out of balance at ff_hot.** At ff_hot the E node sits only 92 mV under VDD, so the
+  diode top M17B has 25 mV of VSD and M17A 66 mV, against 117 mV for M18A. The mirror copies 1.24
+  times, the loop rebalances X by starving the D side, and the PPF1 factor on D rises to 0.69
+  (0.40 on C). Narrower bottoms (M17A and M18A at 6 or 4 um) changed the margin by under 0.1 deg
+  and raised Q_H at ss_cold to 0.815 and 0.831, since E drops at ss_cold; tops at 12 times the
+  bottom cost 1.6 deg on E. The 8 times tops stay.
+- **Bulk headroom and gain over the input range at ss_cold.** The bulks sit 34.8 mV under VDD at
+  ss_cold (104 mV at tt, 217 mV at ff_hot), against 4 UT = 94 mV (row dda_bulk_headroom, missed).
+  The gain from Y1 at +60 mV is 66.3 dB there (79.4 dB at -60 mV), just over the specification's
+  66 dB, and 38.5 dB at +100 mV. The bulk level is set by the follower pairs, so the fix lies in
+  the bulk path; the larger output resistance above took the +60 mV gain from 63.7 to 66.3 dB.
 
 ## TA
 
@@ -133,3 +177,13 @@ unless another run is named.
 - **Loop gain inside the filter.** Opened inside the filter, each DDA's return ratio is below 1 at
   low frequency, because the integrator loops pass through the same amplifier. The loop bench reads
   the margin where the return ratio last falls through 1.
+- **PPF factors that do not survive extraction.** The dda bench read m1 and m2 as ratios of
+  device gm (`@m...[gm]`), which only the schematic has: extraction renumbers the devices. They now
+  come from node voltages at 10 Hz under two independent excitations (FB, then Y1): each diode
+  node's equation, for C -gm11*a = (gm5 + gds)*c + gm9*d, is solved for the cross device's
+  transconductance against the node's whole conductance. On the schematic the new figures read 7 to
+  14 % below the old gm ratios (C side 0.534, 0.590, 0.405 against 0.578, 0.634, 0.444 at tt,
+  ss_cold and ff_hot; m2 0.607, 0.600, 0.544 against 0.670, 0.695, 0.618), because the drain
+  conductances on the node (gds of M5, M9 and M11 on C, of M1, M7 and M3 on A) now count; they
+  are what holds a PPF pair off its latch. Each row now takes the worse side, which the old
+  figure never looked at: m1 reads 0.690 at ff_hot (D side) against the old 0.444.
