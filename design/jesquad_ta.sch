@@ -150,76 +150,3 @@ C {devices/lab_pin.sym} -320 -100 0 1 {name=l78 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} -280 -130 0 0 {name=l79 sig_type=std_logic lab=Y8}
 C {devices/lab_pin.sym} -280 -100 0 0 {name=l80 sig_type=std_logic lab=Y8}
 T {self-cascode top; own n-well; sets Rout} -240 -90 0 0 0.2 0.2 {}
-T {WIRE AND WELL LOADS, estimates until extraction: a 12/0.18 x 4 pfet in its guard ring extracted 7.3 fF of n-well, 0.61 fF per um of width} 1600 -620 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1600 -500 0 0 {name=CWD1 m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1600 -530 0 0 {name=l2000 sig_type=std_logic lab=D1}
-C {devices/lab_pin.sym} 1600 -470 0 0 {name=l2001 sig_type=std_logic lab=VSS}
-T {wire: six gates and two drains, estimate} 1620 -455 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 -500 0 0 {name=CWD2 m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1800 -530 0 0 {name=l2002 sig_type=std_logic lab=D2}
-C {devices/lab_pin.sym} 1800 -470 0 0 {name=l2003 sig_type=std_logic lab=VSS}
-T {wire: seven gates and two drains, estimate} 1820 -455 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2000 -500 0 0 {name=CWP m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2000 -530 0 0 {name=l2004 sig_type=std_logic lab=P}
-C {devices/lab_pin.sym} 2000 -470 0 0 {name=l2005 sig_type=std_logic lab=VSS}
-T {wire: eight pfet gates, estimate} 2020 -455 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 -500 0 0 {name=CWG m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2200 -530 0 0 {name=l2006 sig_type=std_logic lab=G}
-C {devices/lab_pin.sym} 2200 -470 0 0 {name=l2007 sig_type=std_logic lab=VSS}
-T {wire: pair gates, estimate} 2220 -455 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2400 -500 0 0 {name=CWX3 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2400 -530 0 0 {name=l2008 sig_type=std_logic lab=X3}
-C {devices/lab_pin.sym} 2400 -470 0 0 {name=l2009 sig_type=std_logic lab=VSS}
-T {stack node, estimate} 2420 -455 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2600 -500 0 0 {name=CWX4 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2600 -530 0 0 {name=l2010 sig_type=std_logic lab=X4}
-C {devices/lab_pin.sym} 2600 -470 0 0 {name=l2011 sig_type=std_logic lab=VSS}
-T {stack node, estimate} 2620 -455 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 -250 0 0 {name=CWX5 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1600 -280 0 0 {name=l2012 sig_type=std_logic lab=X5}
-C {devices/lab_pin.sym} 1600 -220 0 0 {name=l2013 sig_type=std_logic lab=VSS}
-T {stack node, estimate} 1620 -205 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 -250 0 0 {name=CWX6 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1800 -280 0 0 {name=l2014 sig_type=std_logic lab=X6}
-C {devices/lab_pin.sym} 1800 -220 0 0 {name=l2015 sig_type=std_logic lab=VSS}
-T {stack node, estimate} 1820 -205 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2000 -250 0 0 {name=CWX9 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2000 -280 0 0 {name=l2016 sig_type=std_logic lab=X9}
-C {devices/lab_pin.sym} 2000 -220 0 0 {name=l2017 sig_type=std_logic lab=VSS}
-T {stack node, estimate} 2020 -205 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 -250 0 0 {name=CWX10 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2200 -280 0 0 {name=l2018 sig_type=std_logic lab=X10}
-C {devices/lab_pin.sym} 2200 -220 0 0 {name=l2019 sig_type=std_logic lab=VSS}
-T {stack node, estimate} 2220 -205 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2400 -250 0 0 {name=CWY7A m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2400 -280 0 0 {name=l2020 sig_type=std_logic lab=Y7A}
-C {devices/lab_pin.sym} 2400 -220 0 0 {name=l2021 sig_type=std_logic lab=VSS}
-T {stack node, estimate} 2420 -205 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2600 -250 0 0 {name=CWY7B m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2600 -280 0 0 {name=l2022 sig_type=std_logic lab=Y7B}
-C {devices/lab_pin.sym} 2600 -220 0 0 {name=l2023 sig_type=std_logic lab=VSS}
-T {stack node, estimate} 2620 -205 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 0 0 0 {name=CWY8A m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1600 -30 0 0 {name=l2024 sig_type=std_logic lab=Y8A}
-C {devices/lab_pin.sym} 1600 30 0 0 {name=l2025 sig_type=std_logic lab=VSS}
-T {stack node, estimate} 1620 45 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 0 0 0 {name=CWY8B m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1800 -30 0 0 {name=l2026 sig_type=std_logic lab=Y8B}
-C {devices/lab_pin.sym} 1800 30 0 0 {name=l2027 sig_type=std_logic lab=VSS}
-T {stack node, estimate} 1820 45 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2000 0 0 0 {name=CWY7 m=1 value=60f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2000 -30 0 0 {name=l2028 sig_type=std_logic lab=Y7}
-C {devices/lab_pin.sym} 2000 30 0 0 {name=l2029 sig_type=std_logic lab=VSS}
-T {M7C's own n-well, 96 um at 0.61 fF/um, estimate} 2020 45 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 0 0 0 {name=CWY8 m=1 value=60f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2200 -30 0 0 {name=l2030 sig_type=std_logic lab=Y8}
-C {devices/lab_pin.sym} 2200 30 0 0 {name=l2031 sig_type=std_logic lab=VSS}
-T {M8C's own n-well, 96 um at 0.61 fF/um, estimate} 2220 45 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2400 0 0 0 {name=CWINP m=1 value=290f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2400 -30 0 0 {name=l2032 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 2400 30 0 0 {name=l2033 sig_type=std_logic lab=VSS}
-T {M1's n-well, 480 um at 0.61 fF/um, estimate} 2420 45 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2600 0 0 0 {name=CWINN m=1 value=290f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2600 -30 0 0 {name=l2034 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 2600 30 0 0 {name=l2035 sig_type=std_logic lab=VSS}
-T {M2's n-well, 480 um at 0.61 fF/um, estimate} 2620 45 0 0 0.2 0.2 {}

@@ -11,53 +11,53 @@ array set size {
     XCB1Y1   {22.4 22.4}
     XMN1Y1A  {2.8 13.3 1}
     XMN1Y1B  {2.8 13.3 1}
-    XMD1Y1A  {12 0.15 1}
-    XMD1Y1B  {12 0.15 1}
-    XMD1Y1C  {12 0.15 1}
-    XMD1Y1D  {12 0.15 1}
-    XMU1Y1A  {12 0.15 1}
-    XMU1Y1B  {12 0.15 1}
-    XMU1Y1C  {12 0.15 1}
-    XMU1Y1D  {12 0.15 1}
+    XMD1Y1A  {48 0.15 4}
+    XMD1Y1B  {48 0.15 4}
+    XMD1Y1C  {48 0.15 4}
+    XMD1Y1D  {48 0.15 4}
+    XMU1Y1A  {48 0.15 4}
+    XMU1Y1B  {48 0.15 4}
+    XMU1Y1C  {48 0.15 4}
+    XMU1Y1D  {48 0.15 4}
     XMF1Y1A  {96 0.16 16}
     XMF1Y1B  {96 0.16 16}
     XCB1Y3   {22.4 22.4}
     XMN1Y3A  {2.8 13.3 1}
     XMN1Y3B  {2.8 13.3 1}
-    XMD1Y3A  {12 0.15 1}
-    XMD1Y3B  {12 0.15 1}
-    XMD1Y3C  {12 0.15 1}
-    XMD1Y3D  {12 0.15 1}
-    XMU1Y3A  {12 0.15 1}
-    XMU1Y3B  {12 0.15 1}
-    XMU1Y3C  {12 0.15 1}
-    XMU1Y3D  {12 0.15 1}
+    XMD1Y3A  {48 0.15 4}
+    XMD1Y3B  {48 0.15 4}
+    XMD1Y3C  {48 0.15 4}
+    XMD1Y3D  {48 0.15 4}
+    XMU1Y3A  {48 0.15 4}
+    XMU1Y3B  {48 0.15 4}
+    XMU1Y3C  {48 0.15 4}
+    XMU1Y3D  {48 0.15 4}
     XMF1Y3A  {96 0.16 16}
     XMF1Y3B  {96 0.16 16}
     XCB2Y2   {22.4 22.4}
     XMN2Y2A  {2.8 13.3 1}
     XMN2Y2B  {2.8 13.3 1}
-    XMD2Y2A  {12 0.15 1}
-    XMD2Y2B  {12 0.15 1}
-    XMD2Y2C  {12 0.15 1}
-    XMD2Y2D  {12 0.15 1}
-    XMU2Y2A  {12 0.15 1}
-    XMU2Y2B  {12 0.15 1}
-    XMU2Y2C  {12 0.15 1}
-    XMU2Y2D  {12 0.15 1}
+    XMD2Y2A  {48 0.15 4}
+    XMD2Y2B  {48 0.15 4}
+    XMD2Y2C  {48 0.15 4}
+    XMD2Y2D  {48 0.15 4}
+    XMU2Y2A  {48 0.15 4}
+    XMU2Y2B  {48 0.15 4}
+    XMU2Y2C  {48 0.15 4}
+    XMU2Y2D  {48 0.15 4}
     XMF2Y2A  {96 0.16 16}
     XMF2Y2B  {96 0.16 16}
     XCB2FB   {22.4 22.4}
     XMN2FBA  {2.8 13.3 1}
     XMN2FBB  {2.8 13.3 1}
-    XMD2FBA  {12 0.15 1}
-    XMD2FBB  {12 0.15 1}
-    XMD2FBC  {12 0.15 1}
-    XMD2FBD  {12 0.15 1}
-    XMU2FBA  {12 0.15 1}
-    XMU2FBB  {12 0.15 1}
-    XMU2FBC  {12 0.15 1}
-    XMU2FBD  {12 0.15 1}
+    XMD2FBA  {48 0.15 4}
+    XMD2FBB  {48 0.15 4}
+    XMD2FBC  {48 0.15 4}
+    XMD2FBD  {48 0.15 4}
+    XMU2FBA  {48 0.15 4}
+    XMU2FBB  {48 0.15 4}
+    XMU2FBC  {48 0.15 4}
+    XMU2FBD  {48 0.15 4}
     XMF2FBA  {96 0.16 16}
     XMF2FBB  {96 0.16 16}
     XM11     {48 0.18 8}
@@ -69,40 +69,40 @@ array set size {
     XM15     {3 3 1}
     XM16     {3 3 1}
     XM17A    {8 0.15 1}
-    XM17B    {32 0.15 4}
+    XM17B    {64 0.15 8}
     XM18A    {8 0.15 1}
-    XM18B    {32 0.15 4}
+    XM18B    {64 0.15 8}
     XM22     {32 16 1}
     XM21A    {16 0.15 2}
-    XM21B    {64 0.15 8}
+    XM21B    {128 0.15 16}
     XM20A    {80 0.15 8}
-    XM20B    {320 0.15 32}
+    XM20B    {640 0.15 64}
     XM19     {64 4 4}
-    XCC      {40 40}
+    XCC      {45 45}
     TA_XM1   {480 0.25 24}
     TA_XM2   {480 0.25 24}
     TA_XM11  {0.42 1 1}
     TA_XM12  {0.42 15 1}
-    TA_XM3   {11.2 8 4}
-    TA_XM3C  {22.4 1 8}
-    TA_XM4   {11.2 8 4}
-    TA_XM4C  {22.4 1 8}
-    TA_XM9   {5.6 8 2}
-    TA_XM9C  {11.2 1 4}
-    TA_XM10  {5.6 8 2}
-    TA_XM10C {11.2 1 4}
-    TA_XM6   {5.6 8 2}
-    TA_XM6C  {11.2 1 4}
-    TA_XM5   {5.6 8 2}
-    TA_XM5C  {11.2 1 4}
-    TA_XM7L1 {36 0.18 3}
-    TA_XM7L2 {36 0.18 3}
-    TA_XM7L3 {36 0.18 3}
-    TA_XM7C  {192 0.18 1}
-    TA_XM8L1 {36 0.18 3}
-    TA_XM8L2 {36 0.18 3}
-    TA_XM8L3 {36 0.18 3}
-    TA_XM8C  {192 0.18 1}
+    TA_XM3   {5.6 4 4}
+    TA_XM3C  {11.2 0.5 8}
+    TA_XM4   {5.6 4 4}
+    TA_XM4C  {11.2 0.5 8}
+    TA_XM9   {1.4 4 1}
+    TA_XM9C  {2.8 0.5 2}
+    TA_XM10  {1.4 4 1}
+    TA_XM10C {2.8 0.5 2}
+    TA_XM6   {4.2 4 3}
+    TA_XM6C  {8.4 0.5 6}
+    TA_XM5   {4.2 4 3}
+    TA_XM5C  {8.4 0.5 6}
+    TA_XM7L1 {54 0.18 3}
+    TA_XM7L2 {54 0.18 3}
+    TA_XM7L3 {54 0.18 3}
+    TA_XM7C  {96 0.18 1}
+    TA_XM8L1 {54 0.18 3}
+    TA_XM8L2 {54 0.18 3}
+    TA_XM8L3 {54 0.18 3}
+    TA_XM8C  {96 0.18 1}
 }
 
 # SPACING, in microns
@@ -200,6 +200,8 @@ proc mos {inst kind W L nf nets {flip 0}} {
 proc mim {inst W L nets} {
     global cell cap_max pad_gap
     set n [expr {int(ceil(max($W, $L) / $cap_max))}]
+    set W [expr {double($W)}]
+    set L [expr {double($L)}]
     set units {}
     for {set k 0} {$k < $n * $n} {incr k} {
         set name [expr {$n == 1 ? $inst : "${inst}_$k"}]
