@@ -18,7 +18,7 @@ def main():
     missing = [name for name in names if name not in figures]
     if missing:
         sys.exit(f"pick_range.py: the ac bench printed no {', '.join(missing)}")
-    print(f"range {sys.argv[1]}, tt, schematic:")
+    print(f"range {sys.argv[1]}, tt, DDA and TA extracted from the drawn core, bias schematic:")
     for name in names:
         print(f"  {name.removesuffix('_' + suffix).replace('_' + suffix + '_', '_')} = {figures[name]}")
 
