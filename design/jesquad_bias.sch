@@ -85,44 +85,44 @@ C {devices/lab_pin.sym} 3220 -370 0 0 {name=l49 sig_type=std_logic lab=ISET1}
 C {devices/lab_pin.sym} 3180 -400 0 0 {name=l50 sig_type=std_logic lab=GATE_HIGH}
 C {devices/lab_pin.sym} 3220 -430 0 0 {name=l51 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3220 -400 0 0 {name=l52 sig_type=std_logic lab=WELL}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -700 0 0 {name=MS21 L=0.875 W=606 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -700 0 0 {name=MS21 L=0.875 W=576 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -670 0 0 {name=l53 sig_type=std_logic lab=ISET2}
 C {devices/lab_pin.sym} 380 -700 0 0 {name=l54 sig_type=std_logic lab=GATE_ISET}
 C {devices/lab_pin.sym} 420 -730 0 0 {name=l55 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 -700 0 0 {name=l56 sig_type=std_logic lab=WELL}
-T {ISET2 slice, 0.83 of ISET1: Q trim; C2eff/(2 C1eff) is 1.05, the rest is DDA lag} 460 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -700 0 0 {name=MS22 L=0.875 W=606 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {ISET2 slice, 0.79 of ISET1: Q trim; C2eff/(2 C1eff) is 1.05, the rest is DDA lag; Q_H 0.806 at ss with low R and C} 460 -720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -700 0 0 {name=MS22 L=0.875 W=576 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -670 0 0 {name=l57 sig_type=std_logic lab=ISET2}
 C {devices/lab_pin.sym} 780 -700 0 0 {name=l58 sig_type=std_logic lab=GATE_HIGH}
 C {devices/lab_pin.sym} 820 -730 0 0 {name=l59 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 820 -700 0 0 {name=l60 sig_type=std_logic lab=WELL}
 T {on in H only; nf=4 keeps drain ends (leak) few} 860 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -700 0 0 {name=MS23 L=0.875 W=606 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -700 0 0 {name=MS23 L=0.875 W=576 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -670 0 0 {name=l61 sig_type=std_logic lab=ISET2}
 C {devices/lab_pin.sym} 1180 -700 0 0 {name=l62 sig_type=std_logic lab=GATE_HIGH}
 C {devices/lab_pin.sym} 1220 -730 0 0 {name=l63 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1220 -700 0 0 {name=l64 sig_type=std_logic lab=WELL}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -700 0 0 {name=MS24 L=0.875 W=606 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -700 0 0 {name=MS24 L=0.875 W=576 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -670 0 0 {name=l65 sig_type=std_logic lab=ISET2}
 C {devices/lab_pin.sym} 1580 -700 0 0 {name=l66 sig_type=std_logic lab=GATE_HIGH}
 C {devices/lab_pin.sym} 1620 -730 0 0 {name=l67 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1620 -700 0 0 {name=l68 sig_type=std_logic lab=WELL}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -700 0 0 {name=MS25 L=0.875 W=606 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -700 0 0 {name=MS25 L=0.875 W=576 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -670 0 0 {name=l69 sig_type=std_logic lab=ISET2}
 C {devices/lab_pin.sym} 1980 -700 0 0 {name=l70 sig_type=std_logic lab=GATE_HIGH}
 C {devices/lab_pin.sym} 2020 -730 0 0 {name=l71 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2020 -700 0 0 {name=l72 sig_type=std_logic lab=WELL}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -700 0 0 {name=MS26 L=0.875 W=606 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -700 0 0 {name=MS26 L=0.875 W=576 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -670 0 0 {name=l73 sig_type=std_logic lab=ISET2}
 C {devices/lab_pin.sym} 2380 -700 0 0 {name=l74 sig_type=std_logic lab=GATE_HIGH}
 C {devices/lab_pin.sym} 2420 -730 0 0 {name=l75 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2420 -700 0 0 {name=l76 sig_type=std_logic lab=WELL}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 -700 0 0 {name=MS27 L=0.875 W=606 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -700 0 0 {name=MS27 L=0.875 W=576 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -670 0 0 {name=l77 sig_type=std_logic lab=ISET2}
 C {devices/lab_pin.sym} 2780 -700 0 0 {name=l78 sig_type=std_logic lab=GATE_HIGH}
 C {devices/lab_pin.sym} 2820 -730 0 0 {name=l79 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2820 -700 0 0 {name=l80 sig_type=std_logic lab=WELL}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 -700 0 0 {name=MS28 L=0.875 W=606 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 -700 0 0 {name=MS28 L=0.875 W=576 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 -670 0 0 {name=l81 sig_type=std_logic lab=ISET2}
 C {devices/lab_pin.sym} 3180 -700 0 0 {name=l82 sig_type=std_logic lab=GATE_HIGH}
 C {devices/lab_pin.sym} 3220 -730 0 0 {name=l83 sig_type=std_logic lab=VDD}

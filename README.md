@@ -76,13 +76,13 @@ each output. `make corners` runs every row at every corner and in the fixed-seed
 | VSS | ground | |
 | VCM | input | mid-supply, VDD/2, from the system |
 | IN | input | signal about VCM |
-| IREF | current input | PTAT reference sourced into the pin, IREF0 * T / 300.15 K with IREF0 = 5.1 nA; the pin sits near 0.3 V and needs 0.2 V of compliance below VDD |
+| IREF | current input | PTAT reference sourced into the pin, IREF0 * T / 300.15 K with IREF0 = 5.3 nA; the pin sits near 0.3 V and needs 0.2 V of compliance below VDD |
 | RANGE | digital input | 0 = range L (40 Hz), 1 = range H (320 Hz); VDD levels, tolerates 1.8 V |
 | LP | output | high-impedance C2 node: no DC load, up to 0.5 pF |
 | BP | output | DDA output, up to 0.5 pF |
 | HP | output | DDA output, up to 0.5 pF |
 
-IREF0 = 5.1 nA centres fo at typical (benches/reference.spice).
+IREF0 = 5.3 nA centres fo at typical (benches/reference.spice).
 
 ## Tools
 

@@ -225,6 +225,12 @@ unless another run is named.
   The BP error follows the integrators' total excess phase (about 0.2 dB a degree); with the TA at
   1.5-2.7 deg, the rest is the DDA's closed loop (the ddta bench's DDTA lag less the TA's: 1.2 deg
   at 320 Hz at tt, 3.7 deg at ss_cold), and HP at 3.2 kHz in range H also sees the DDA's peaking.
+- **Q at the crossing of passives against transistors.** With ss transistors at 0.55 V and 0 C
+  but low R and C (a scratch configuration that adds that corner to signoff/jesquad.toml, ac bench,
+  extracted DDA and TA) Q_H read 0.827 against 0.813: the lower C1 and C2 raise fo_H to 333 Hz,
+  where the DDA's closed-loop lag is larger, and Q follows the excess phase. Fix: ISET2 slices
+  606 to 576 um (0.79 of ISET1) and IREF0 5.1 to 5.3 nA to re-centre fo_H at 320 Hz at tt. Q then
+  reads 0.675-0.806 over tt, ss_cold, ff_hot, ss with low R and C, and ff with high R and C.
 
 ## Bias
 
