@@ -10,13 +10,13 @@ C {devices/ipin.sym} -700 -320 0 0 {name=p3 lab=INP}
 C {devices/ipin.sym} -700 -280 0 0 {name=p4 lab=INN}
 C {devices/opin.sym} -700 -240 0 0 {name=p5 lab=O}
 C {devices/iopin.sym} -700 -200 0 0 {name=p6 lab=ISET}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.25 W=480 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.25 W=420 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=ISET}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=INP}
 T {bulk-driven input; own n-well; W sets V(ISET) at ss_cold} 60 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M2 L=0.25 W=480 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M2 L=0.25 W=420 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l5 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 380 0 0 1 {name=l6 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l7 sig_type=std_logic lab=ISET}
@@ -122,7 +122,7 @@ C {devices/lab_pin.sym} 1120 -420 0 0 {name=l1009 sig_type=std_logic lab=Y7}
 C {devices/lab_pin.sym} 1080 -450 0 1 {name=l1010 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 1120 -480 0 0 {name=l1011 sig_type=std_logic lab=Y7B}
 C {devices/lab_pin.sym} 1120 -450 0 0 {name=l1012 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=M7C L=0.18 W=96 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=M7C L=0.18 W=96 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -70 0 0 {name=l69 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 780 -100 0 1 {name=l70 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 820 -130 0 0 {name=l71 sig_type=std_logic lab=Y7}
@@ -144,7 +144,7 @@ C {devices/lab_pin.sym} 20 -420 0 0 {name=l1021 sig_type=std_logic lab=Y8}
 C {devices/lab_pin.sym} -20 -450 0 1 {name=l1022 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 20 -480 0 0 {name=l1023 sig_type=std_logic lab=Y8B}
 C {devices/lab_pin.sym} 20 -450 0 0 {name=l1024 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} -300 -100 0 0 {name=M8C L=0.18 W=96 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -100 0 0 {name=M8C L=0.18 W=96 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 -70 0 0 {name=l77 sig_type=std_logic lab=O}
 C {devices/lab_pin.sym} -320 -100 0 1 {name=l78 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} -280 -130 0 0 {name=l79 sig_type=std_logic lab=Y8}

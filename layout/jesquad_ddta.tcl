@@ -79,8 +79,8 @@ array set size {
     XM20B    {640 0.15 64}
     XM19     {64 4 4}
     XCC      {45 45}
-    TA_XM1   {480 0.25 24}
-    TA_XM2   {480 0.25 24}
+    TA_XM1   {420 0.25 24}
+    TA_XM2   {420 0.25 24}
     TA_XM11  {0.42 1 1}
     TA_XM12  {0.42 15 1}
     TA_XM3   {5.6 4 4}
@@ -98,11 +98,11 @@ array set size {
     TA_XM7L1 {54 0.18 3}
     TA_XM7L2 {54 0.18 3}
     TA_XM7L3 {54 0.18 3}
-    TA_XM7C  {96 0.18 1}
+    TA_XM7C  {96 0.18 6}
     TA_XM8L1 {54 0.18 3}
     TA_XM8L2 {54 0.18 3}
     TA_XM8L3 {54 0.18 3}
-    TA_XM8C  {96 0.18 1}
+    TA_XM8C  {96 0.18 6}
 }
 
 # SPACING, in microns
@@ -187,10 +187,10 @@ proc pitch {kind w l} {
 }
 
 # One MOS cell: its size, the nets on D G S B, and whether drain and source change sides
-proc mos {inst kind W L nf nets {flip 0}} {
+proc mos {inst kind W L nf nets {flip 0} {extra {}}} {
     global cell
     set w [expr {$W / double($nf)}]
-    set b [gencell $inst $kind w $w l $L nf $nf guard 1]
+    set b [gencell $inst $kind w $w l $L nf $nf guard 1 {*}$extra]
     set cell($inst) [list mos $kind $w $L $nf $nets [expr {[lindex $b 2] - [lindex $b 0]}] [expr {[lindex $b 3] - [lindex $b 1]}] $flip]
     if {$nf > 1} {pitch $kind $w $L}
     return $inst
@@ -423,7 +423,8 @@ proc draw {top rows ports pairs} {
                 via via1 $xe $yt
                 lappend reach($net,$yt) $xe
             }
-            set x [expr {$x + $bw + [u $gap_x]}]
+            set gap [expr {$kind == "n" && [info exists ::gap_n] ? $::gap_n : $gap_x}]
+            set x [expr {$x + $bw + [u $gap]}]
         }
         set xmax [expr {max($xmax, $x)}]
     }
@@ -513,9 +514,12 @@ box values 0 0 0 0
 # size entries of the TA carry the prefix TA_
 set prefix ""
 proc sz {name} { global size prefix; return $size($prefix$name) }
-proc m {inst kind sizename nets {flip 0}} {
+proc m {inst kind sizename nets {flip 0} {extra {}}} {
     lassign [sz $sizename] W L nf
-    return [mos $inst $kind $W $L $nf $nets $flip]
+    if {$extra == "landing"} {
+        set extra [expr {$flip ? {viadrn +5 viasrc -5} : {viadrn -5 viasrc +5}}]
+    }
+    return [mos $inst $kind $W $L $nf $nets $flip $extra]
 }
 proc half {inst kind sizename nets} {
     lassign [sz $sizename] W L nf
@@ -599,6 +603,7 @@ finish jesquad_dda
 load jesquad_ta -force
 box values 0 0 0 0
 set prefix TA_
+set gap_n 0.5   ;# nfet rings share VSS, so only the tap spacing applies
 set rows {}
 lappend rows [list \
     [m XM12 n XM12 {G INN VSS VSS}] \
@@ -615,19 +620,22 @@ lappend rows [list \
     [m XM6C n XM6C {O D1 X6 VSS} 1] \
     [m XM5C n XM5C {P D2 X5 VSS} 1] \
     [m XM5 n XM5 {X5 D2 VSS VSS}]]
+# The pair sits beside the diode rows, so D1 and D2 stay in two channels. Its sources take the
+# outer stripes, which leaves the drains the least junction. On the wide devices metal1 covers
+# only the landing end of each stripe: full stripes put 66 fF between ISET and each D node
+lappend rows [list \
+    [m XM1 p XM1 {ISET G D1 INP} 0 landing] \
+    [m XM2 p XM2 {ISET G D2 INN} 0 landing]]
 lappend rows [list \
     [m XM11 p XM11 {G G VDD VDD}] \
-    [m XM7L1 p XM7L1 {Y7A P VDD VDD}] \
-    [m XM7L2 p XM7L2 {Y7B P Y7A VDD} 1] \
-    [m XM7L3 p XM7L3 {Y7 P Y7B VDD}] \
-    [m XM7C p XM7C {P P Y7 Y7} 1] \
-    [m XM8C p XM8C {O P Y8 Y8} 1] \
-    [m XM8L3 p XM8L3 {Y8 P Y8B VDD}] \
-    [m XM8L2 p XM8L2 {Y8B P Y8A VDD} 1] \
-    [m XM8L1 p XM8L1 {Y8A P VDD VDD}]]
-lappend rows [list \
-    [m XM1 p XM1 {D1 G ISET INP}] \
-    [m XM2 p XM2 {D2 G ISET INN}]]
+    [m XM7L1 p XM7L1 {Y7A P VDD VDD} 0 landing] \
+    [m XM7L2 p XM7L2 {Y7B P Y7A VDD} 1 landing] \
+    [m XM7L3 p XM7L3 {Y7 P Y7B VDD} 0 landing] \
+    [m XM7C p XM7C {Y7 P P Y7} 1 landing] \
+    [m XM8C p XM8C {O P Y8 Y8} 1 landing] \
+    [m XM8L3 p XM8L3 {Y8 P Y8B VDD} 0 landing] \
+    [m XM8L2 p XM8L2 {Y8B P Y8A VDD} 1 landing] \
+    [m XM8L1 p XM8L1 {Y8A P VDD VDD} 0 landing]]
 
 draw jesquad_ta $rows {VDD VSS INP INN O ISET} {{D1 D2} {INP INN}}
 finish jesquad_ta
