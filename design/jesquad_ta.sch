@@ -15,7 +15,7 @@ C {devices/lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=ISET}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=INP}
-T {bulk-driven input; own n-well; W sets V(ISET) at ss_cold} 60 10 0 0 0.2 0.2 {}
+T {bulk-driven input; own n-well; W is the least that keeps the tail VSD at 0.1 V at ss_cold, since the drain junctions leak in proportion at ff_hot} 60 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M2 L=0.25 W=408 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l5 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 380 0 0 1 {name=l6 sig_type=std_logic lab=G}
@@ -127,7 +127,7 @@ C {devices/lab_pin.sym} 820 -70 0 0 {name=l69 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 780 -100 0 1 {name=l70 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 820 -130 0 0 {name=l71 sig_type=std_logic lab=Y7}
 C {devices/lab_pin.sym} 820 -100 0 0 {name=l72 sig_type=std_logic lab=Y7}
-T {self-cascode top, own n-well at source; half width for the P pole} 860 -90 0 0 0.2 0.2 {}
+T {self-cascode top, own n-well at source; half width for the P pole; six fingers to fit the stack row} 860 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 -450 0 0 {name=M8L1 L=0.18 W=54 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 -420 0 0 {name=l1013 sig_type=std_logic lab=Y8A}
 C {devices/lab_pin.sym} -320 -450 0 1 {name=l1014 sig_type=std_logic lab=P}

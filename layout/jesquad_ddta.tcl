@@ -186,7 +186,8 @@ proc pitch {kind w l} {
     return $pitch_cache($key)
 }
 
-# One MOS cell: its size, the nets on D G S B, and whether drain and source change sides
+# One MOS cell: its size, the nets on D G S B, whether drain and source change sides, and any
+# further generator parameters
 proc mos {inst kind W L nf nets {flip 0} {extra {}}} {
     global cell
     set w [expr {$W / double($nf)}]
@@ -516,6 +517,7 @@ set prefix ""
 proc sz {name} { global size prefix; return $size($prefix$name) }
 proc m {inst kind sizename nets {flip 0} {extra {}}} {
     lassign [sz $sizename] W L nf
+    # landing: metal1 only at the end of each stripe where its via lands
     if {$extra == "landing"} {
         set extra [expr {$flip ? {viadrn +5 viasrc -5} : {viadrn -5 viasrc +5}}]
     }

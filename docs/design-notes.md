@@ -226,6 +226,18 @@ unless another run is named.
   1.5-2.7 deg, the rest is the DDA's closed loop (the ddta bench's DDTA lag less the TA's: 1.2 deg
   at 320 Hz at tt, 3.7 deg at ss_cold), and HP at 3.2 kHz in range H also sees the DDA's peaking.
 
+- **Junction share on the extraction.** The drawn pair leaked 1.00 and 1.21 % of the range L
+  tail out of its bulk pins at ff_hot (rows at 1 %). In the extracted netlist the drains' sidewall
+  perimeter carries about 80 % of it: with the drains' perimeter set to zero the share fell to
+  0.14 %, with their whole junction to zero to 0.20 %, with the sources' to 0.92 %. The extracted
+  perimeter includes the gate edges, so it is close to W per side whatever the finger count. The
+  drains were also the outer stripes (13 of 25). Swapping the stripes so that the sources are
+  outside gave 0.91 and 1.11 %. Cutting W at the same W/L (420/0.22) gave 1.07 % but lost 4-6 %
+  of gm, because gmb/Id falls at shorter L. The pair is therefore 408/0.25 (17 um fingers): 0.80
+  and 0.98 % at ff_hot, gm unchanged (17.15 nS at ss_cold in range H), fo_ratio 7.56-7.93. The
+  price is tail headroom: the ISET1 tail's VSD at ss_cold in range H falls from 104.1 to 100.6 mV,
+  against its 0.1 V row, so neither row can gain more from W.
+
 ## Bias
 
 - **ISET leakage.** Disabled slices drawn with nf = 20 leaked 1.04 % of ISET_L at ff_hot, almost
@@ -292,3 +304,23 @@ of cells with a metal1 routing channel between rows and metal2 trunks at the lef
   conductances on the node (gds of M5, M9 and M11 on C, of M1, M7 and M3 on A) now count; they
   are what holds a PPF pair off its latch. Each row now takes the worse side, which the old
   figure never looked at: m1 reads 0.690 at ff_hot (D side) against the old 0.444.
+- **TA lag on the extraction.** With the drawn TA the ddta bench read a TA lag of 3.26 and 3.56 deg
+  at ss_cold (40 and 320 Hz; 2.80 and 3.07 at tt), against 3 deg and against 2.47 and 2.71 on the
+  schematic with estimated loads. Removing the extracted capacitors net by net at ss_cold showed
+  the D nodes as the main cost (all D capacitors out: 2.70 and 2.96 deg), ahead of P (3.05 and
+  3.34) and the stack nodes Y7, Y8 (3.16 and 3.45). The largest single items were 66 fF from ISET
+  to each D node, from the pair's full-length metal1 stripes at 0.6 um pitch, and 39 to 53 fF from
+  each D node to VSS, mostly D tracks that crossed three channels and the 97 um tall stack row.
+  Three attempts were recorded (ss_cold, L and H):
+  - The pair row moved between the diode rows and the stack, its drains leaving downwards, and
+    M7C and M8C folded into six fingers (the stack row fell from 97 to 20 um): 3.04 and 3.31 deg.
+  - On the pair, metal1 and its contacts only at the landing end of each stripe (generator via
+    coverage of 5 %), which cut ISET to D to 27 fF: 2.90 and 3.16 deg.
+  - The same on the P stack and the self-cascode tops (P to Y7 23 to 12 fF, O to Y8 18 to 9 fF)
+    and 0.5 um between nfet cells, whose VSS rings need no well spacing: 2.87 and 3.14 deg.
+  With every capacitor of the extracted TA removed the lag is still 2.43 and 2.67 deg, so the
+  wiring left was worth only 0.47 deg. Gate contacts on one side only of the long nfets saved
+  4 fF a D node, but the generator then moves the device within its cell and the landings broke
+  metal1 spacing, so it was dropped. What closed the row was the smaller pair (next entry), whose
+  own drain junction and overlap are a large part of the D node: 2.60 and 2.84 deg at ss_cold,
+  2.22 and 2.45 at tt, 1.59 and 1.96 at ff_hot.
