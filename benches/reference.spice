@@ -1,2 +1,2 @@
 * Nominal reference current at 27 C; the bench's IREF is IREF0*T/300.15 K
-.param iref0=5.3n
+.param iref0=5.1n

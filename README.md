@@ -23,50 +23,43 @@ bias tree selects the 1:8 ratio of the TA tails with the range pin.
 
 ## Results
 
-Figures come from `make test` (`signoff run signoff/jesquad.toml`) on the commit that adds this
-table, on the schematic with estimated wire and n-well loads (no layout yet). fo is where the LP
-phase crosses -90 deg, and Q is |LP(fo)|/|LP(fo/20)|.
+{TABLE}
 
-| row | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| LP fo, range L | 28-52 Hz | 40.5 | 36.4 | 44.1 |
-| LP fo, range H | 224-416 Hz | 317 | 275 | 360 |
-| LP Q, range L | 0.601-0.813 | 0.696 | 0.720 | 0.678 |
-| LP Q, range H | 0.601-0.813 | 0.732 | 0.804 | 0.735 |
-| fo(H)/fo(L) | 7.36-8.64 | 7.82 | 7.56 | 8.17 |
-| fo(H)/fo(L), 30 mismatch samples, mean -+ 3 sigma | 7.36-8.64 | 7.62-7.99 | | |
-| LP Q, 30 mismatch samples, mean -+ 3 sigma, L / H (own rows, missed) | 0.601-0.813 | 0.565-0.830 / 0.574-0.894 | | |
-| DDA gain from a Y pin at DC, next stage as load | at least 66 dB | 76.3 | 74.2 | 71.3 |
-| DDA phase margin | at least 45 deg | 57.7 | 78.7 | 51.8 |
-| least DDA loop margin inside the filter | at least 45 deg | 56.6 | 76.7 | 50.0 |
-| start-up from a zero state | at most 100 ms | 5.8 | 24.5 | 5.1 |
-| LP THD, 80 mVpp at 5 Hz, range L | at most 1.5 % | 0.44 | 0.59 | 0.07 |
-| LP noise 0.1 Hz-1 kHz, range H (.noise) | at most 200 uV | 129 | | |
-| supply current, range H, with IREF | at most 2.5 uA | 1.12 | | |
-| LP attenuation at 20 fo, range L / H | at least 45 dB (own row) | 60.7 / 54.4 | 62.8 / 60.0 | 58.7 / 55.0 |
+Figures come from the CI run of the commit that adds this table (`make test`, which runs `signoff run
+signoff/jesquad.toml`). The DDA and TA are simulated from the extraction of the drawn core
+(`layout/jesquad_ddta.tcl`, capacitance only, wells included); the bias tree is a schematic. fo is where
+the LP phase crosses -90 deg, and Q is |LP(fo)|/|LP(fo/20)|. Mismatch cells give mean -+ 3 sigma of 30
+fixed-seed samples. The corners are tt (0.60 V, 27 C), ss_cold (ss, 0.55 V, 0 C, high R and C) and
+ff_hot (ff, 0.66 V, 70 C, low R and C); cells with a condition in brackets are crossings of the
+specification's ranges, kept as own rows. `make corners` prints the same table.
 
-The corners are tt (0.60 V, 27 C), ss_cold (ss, 0.55 V, 0 C, high R and C) and ff_hot (ff,
-0.66 V, 70 C, low R and C). The DDA gain also meets its row at ff, 70 C and 0.55 V (68.8 dB), and the
-THD at ff, 0 C and 0.66 V (1.29 %); both crossings are own rows. The real-number model, the range
-controller and its flow, the drawn core and the datasheet are not built yet, so their rows stand open.
+{SHIFT}
 
-A clean clone's `.ci/run` took 77 s on 8 cores (66 s after installing its Python packages), most of it in
-`signoff run`.
+Outside CI, the ac, dda and ddta benches were also run with the passives against the transistors (ss
+at 0.55 V and 0 C with low R and C, ff at 0.66 V and 70 C with high R and C, a scratch configuration
+that adds those two corners): Q reads 0.675-0.806 there, and the misses are the rows already missed at
+the three corners.
 
-Rows that are missed or not built yet are in `signoff/pending`, with their best figures and reasons.
-Design failures met so far are in `docs/design-notes.md`; the design review's findings and the runs
-that cover them are in `docs/design_review.rst`.
+Rows that are missed or parts not built yet are in `signoff/pending`, with their best figures and
+reasons. Design failures met so far are in `docs/design-notes.md`; the findings of every design review
+and the runs that cover them are in `docs/design-review.md`.
 
-## Set-up
+## Bulk bias: a departure from the specification
 
-```
-make netlists        # xschem leaves to build/*.spice
-make test            # unit tests, then signoff run on every configuration in signoff/
-```
+The specification biases each MI-MOST bulk through cut-off pseudo-resistors. In this kit a cut-off
+pfet carries femtoamperes, far less than the pair's forward source-bulk junction (0.22 nA at ff_hot),
+so the bulk had no DC path and sat where the junctions balance. Three cut-off and diode-connected
+variants failed (no DC path, start-up creep past 200 ms, latching in 12 of 30 mismatch samples). Each
+input therefore sets its bulk through a matched follower pair: an nfet with its gate at the input and
+a pfet mirror pull the bulk up, and a pfet follower with its gate at the input pulls it down. Both
+currents are exponential in the same voltages, so the bulk level is linear in the sum of its two
+inputs.
 
-`make typ RANGE=L` (or `RANGE=H`) runs the whole filter at typical and prints fo, Q and the gain of
-each output. `make corners` runs every row at every corner and in the fixed-seed mismatch run.
-`make core`, `make model` and `make datasheet` are not built yet.
+In band the inputs are summed by these followers, not by the MIM capacitors, up to the hand-over
+frequency that the dda bench prints as bulk_corner_hz (231 Hz at ss_cold, 3.1 kHz at tt, 26 kHz at
+ff_hot on the extracted core); the capacitors sum above it. At ss_cold that corner lies between the
+two ranges' fo, so mismatch of the DDA moves range L's gains and not range H's. This is why the ratio
+across mismatch misses at ss_cold (`signoff/pending`).
 
 ## Pins
 
@@ -76,18 +69,19 @@ each output. `make corners` runs every row at every corner and in the fixed-seed
 | VSS | ground | |
 | VCM | input | mid-supply, VDD/2, from the system |
 | IN | input | signal about VCM |
-| IREF | current input | PTAT reference sourced into the pin, IREF0 * T / 300.15 K with IREF0 = 5.3 nA; the pin sits near 0.3 V and needs 0.2 V of compliance below VDD |
+| IREF | current input | PTAT reference sourced into the pin, IREF0 * T / 300.15 K with IREF0 = 5.1 nA; the pin sits near 0.3 V and needs 0.2 V of compliance below VDD |
 | RANGE | digital input | 0 = range L (40 Hz), 1 = range H (320 Hz); VDD levels, tolerates 1.8 V |
 | LP | output | high-impedance C2 node: no DC load, up to 0.5 pF |
 | BP | output | DDA output, up to 0.5 pF |
 | HP | output | DDA output, up to 0.5 pF |
 
-IREF0 = 5.3 nA centres fo at typical (benches/reference.spice).
+IREF0 = 5.1 nA sets fo_H at 311 Hz at typical (benches/reference.spice); a higher IREF0 would squeeze the ISET1 tail at ss_cold.
 
 ## Tools
 
-The project needs the machine's EDA tools: ngspice 45, xschem with sky130A under PDK_ROOT, Python 3
-with numpy, scipy and pytest, and `signoff`, the sign-off command, which judges every row of the
+The project needs the machine's EDA tools: ngspice 45, xschem and Magic with sky130A under PDK_ROOT,
+Netgen and KLayout (used by `signoff` for LVS and DRC), Python 3 with numpy, scipy and pytest (installed
+into `build/venv` by the Makefile), and `signoff`, the sign-off command, which judges every row of the
 specification from the project's benches. Only a last line of SIGNOFF PASS from `signoff run` is
 signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -96,7 +90,8 @@ signed off; SIGNOFF OPEN means that everything that failed is on the pending lis
 | folder | contents |
 |---|---|
 | design/ | xschem leaves (DDA, TA, bias) and the SPICE levels above them (DDTA, filter) |
+| layout/ | Magic Tcl script of the drawn core (DDA and TA leaves) |
 | benches/ | ngspice decks and their Python measurements |
-| signoff/ | configuration, locked limits, pending list |
+| signoff/ | configurations (the filter, kind models; the drawn core, kind analog), locked limits, pending list |
 | tests/ | unit tests of the measurements, their inputs (cases/) and planted faults (faults/) |
-| docs/ | design notes, design review |
+| docs/ | design notes, design review, layout plot and its script |

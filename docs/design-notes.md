@@ -229,8 +229,10 @@ unless another run is named.
   but low R and C (a scratch configuration that adds that corner to signoff/jesquad.toml, ac bench,
   extracted DDA and TA) Q_H read 0.827 against 0.813: the lower C1 and C2 raise fo_H to 333 Hz,
   where the DDA's closed-loop lag is larger, and Q follows the excess phase. Fix: ISET2 slices
-  606 to 576 um (0.79 of ISET1) and IREF0 5.1 to 5.3 nA to re-centre fo_H at 320 Hz at tt. Q then
-  reads 0.675-0.806 over tt, ss_cold, ff_hot, ss with low R and C, and ff with high R and C.
+  606 to 576 um (0.79 of ISET1). Re-centring fo_H at 320 Hz at tt with IREF0 = 5.3 nA was tried and
+  dropped: with the TA pair at 408 um the ISET1 tail's VSD at ss_cold fell to 99.7 mV (row
+  iset_vsd, at least 0.1 V). IREF0 stays 5.1 nA, so fo_H is 311 Hz at tt. Q reads 0.664-0.785
+  over tt, ss_cold, ff_hot, ss with low R and C, and ff with high R and C (extracted DDA and TA).
 
 - **Junction share on the extraction.** The drawn pair leaked 1.00 and 1.21 % of the range L
   tail out of its bulk pins at ff_hot (rows at 1 %). In the extracted netlist the drains' sidewall
