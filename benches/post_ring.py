@@ -6,14 +6,14 @@ PULSES = {"w1": (2e-3, "v(hp)"), "w2": (5e-3, "v(bp)"), "w3": (8e-3, "v(w3)")}
 PULSE_LENGTH = 6e-6
 WINDOW = 2.9e-3
 BASELINE = 0.1e-3
-STEP = 11e-3
-SETTLED = {"l": 100e-3, "h": 20e-3}
+STEP = 1e-3
+SETTLED = {"l": 80e-3, "h": 20e-3}
 
 
 def range_figures(suffix):
-    path = os.path.join(measure.run_folder(), f"ring_{suffix}.txt")
-    names = ["time"] + [name for _, name in PULSES.values()] + ["v(lp)"]
-    table = measure.read_table(path, names)
+    folder = measure.run_folder()
+    path = os.path.join(folder, f"ring_{suffix}.txt")
+    table = measure.read_table(path, ["time"] + [name for _, name in PULSES.values()])
     time = table["time"]
     figures = {}
     for loop, (start, name) in PULSES.items():
@@ -23,7 +23,8 @@ def range_figures(suffix):
         baseline = float(table[name][before].mean())
         figures[f"zeta_{loop}_{suffix}"] = measure.ring_damping(
             time, table[name], start + PULSE_LENGTH, start + WINDOW, baseline)
-    figures[f"zeta_step_{suffix}"] = measure.step_damping(time, table["v(lp)"], STEP,
+    step = measure.read_table(os.path.join(folder, f"step_{suffix}.txt"), ("time", "v(lp)"))
+    figures[f"zeta_step_{suffix}"] = measure.step_damping(step["time"], step["v(lp)"], STEP,
                                                           STEP + SETTLED[suffix])
     return figures
 

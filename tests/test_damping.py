@@ -33,14 +33,18 @@ def step_response(t, zeta, f_natural, start=0.0, size=1.0):
     return size * (1 - decay * np.sin(damped * after + phase))
 
 
-def ring_record(zeta_by_loop, f_natural=10e3, step_zeta=0.5, f_filter=300.0, stop=41e-3):
-    t = np.arange(0.0, stop, 1e-6)
+def ring_record(zeta_by_loop, f_natural=10e3):
+    t = np.arange(0.0, 11e-3, 1e-6)
     record = {"time": t}
     for (loop, (start, name)) in zip(("w1", "w2", "w3"), ((2e-3, "v(hp)"), (5e-3, "v(bp)"),
                                                        (8e-3, "v(w3)"))):
         record[name] = 0.3 + impulse_response(t, zeta_by_loop[loop], f_natural, start + 2e-6, 1e-3)
-    record["v(lp)"] = 0.3 + step_response(t, step_zeta, f_filter, 11e-3, 0.01)
     return record
+
+
+def step_record(zeta, f_filter, stop):
+    t = np.arange(0.0, stop, 20e-6)
+    return {"time": t, "v(lp)": 0.3 + step_response(t, zeta, f_filter, 1e-3, 0.01)}
 
 
 # DAMPING
@@ -97,10 +101,11 @@ def test_step_damping_fails():
 def test_post_ring_both_orders(tmp_path):
     slow = {"w1": 0.6, "w2": 0.25, "w3": 0.5}
     fast = {"w1": 0.5, "w2": 0.6, "w3": 0.3}
+    write_table(tmp_path / "step_l.txt", step_record(0.35, 40.0, 101e-3))
+    write_table(tmp_path / "step_h.txt", step_record(0.55, 300.0, 31e-3))
     for low, high in ((slow, fast), (fast, slow)):
-        write_table(tmp_path / "ring_l.txt", ring_record(low, step_zeta=0.35, f_filter=40.0,
-                                                         stop=131e-3))
-        write_table(tmp_path / "ring_h.txt", ring_record(high, step_zeta=0.55))
+        write_table(tmp_path / "ring_l.txt", ring_record(low))
+        write_table(tmp_path / "ring_h.txt", ring_record(high))
         figures = figures_of(run_post("post_ring.py", tmp_path))
         for loop in ("w1", "w2", "w3"):
             assert figures[f"zeta_{loop}_l"] == pytest.approx(low[loop], rel=0.02)
@@ -113,8 +118,13 @@ def test_post_ring_both_orders(tmp_path):
 
 def test_post_ring_fails(tmp_path):
     zetas = {"w1": 0.5, "w2": 0.5, "w3": 0.5}
-    write_table(tmp_path / "ring_l.txt", ring_record(zetas, f_filter=40.0, stop=131e-3))
+    write_table(tmp_path / "ring_l.txt", ring_record(zetas))
+    write_table(tmp_path / "step_l.txt", step_record(0.5, 40.0, 101e-3))
+    write_table(tmp_path / "ring_h.txt", ring_record(zetas))
     assert_fails(run_post("post_ring.py", tmp_path))
+    write_table(tmp_path / "step_h.txt", step_record(0.5, 300.0, 15e-3))
+    assert_fails(run_post("post_ring.py", tmp_path))
+    write_table(tmp_path / "step_h.txt", step_record(0.5, 300.0, 31e-3))
     record = ring_record(zetas)
     del record["v(w3)"]
     write_table(tmp_path / "ring_h.txt", record)
