@@ -23,17 +23,83 @@ bias tree selects the 1:8 ratio of the TA tails with the range pin.
 
 ## Results
 
-{TABLE}
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| lp_fo_L | >= 28, <= 52 Hz | 39.81 | 35.01 | 45.71 |
+| lp_fo_H | >= 224, <= 416 Hz | 310.6 | 264.7 | 362.7 |
+| lp_q_L | >= 0.60095, <= 0.81305 | 0.6774 | 0.6971 | 0.6763 |
+| lp_q_H | >= 0.60095, <= 0.81305 | 0.7101 | 0.7716 | 0.7186 |
+| fo_ratio | >= 7.36, <= 8.64 | 7.804 | 7.56 | 7.933 |
+| fo_ratio_mm | >= 7.36, <= 8.64 | 7.594..8.008 (30 samples, 3 sigma) | 5.37..9.82 (30 samples, 3 sigma) | 7.789..8.082 (30 samples, 3 sigma) |
+| dda_gain | >= 66 dB | 78.05 | 76.98 | 71.55 |
+| dda_pm | >= 45 deg | 52.38 | 79.47 | 53.16 |
+| loop_pm | >= 45 deg | 48.22 | 75.05 | 51.51 |
+| startup | <= 100 ms | 5.129 | 20.66 | 4.912 |
+| thd_L | <= 1.5 % | 0.4107 | 0.5756 | 0.2622 |
+| noise_H | <= 200 uV | 136.9 |  |  |
+| idd_H | <= 2.5 uA | 0.9458 |  |  |
+| lp_offset | >= -10, <= 10 mV (stretch) | -59.25..50.98 (30 samples, 3 sigma) |  |  |
+| lp_att_L | >= 45 dB | 54.66 | 55.73 | 53.07 |
+| lp_att_H | >= 45 dB | 59.81 | 65.82 | 54.62 |
+| dda_beta_inband | >= 0.3 | 0.7667 | 0.5504 | 0.7206 |
+| dda_m1 | <= 0.8 | 0.5295 | 0.5838 | 0.7156 |
+| dda_m2 | <= 0.8 | 0.609 | 0.6123 | 0.633 |
+| dda_pm_margin | >= 55 deg | 52.38 | 79.47 | 53.16 |
+| loop_pm_margin | >= 50 deg | 48.22 | 75.05 | 51.51 |
+| dda_gain_margin | >= 69 dB | 78.05 | 76.98 | 71.55 |
+| dda_gain_p60 | >= 66 dB |  | 66.8 |  |
+| dda_gain_m60 | >= 66 dB |  | 79.76 |  |
+| dda_bulk_headroom | >= 94 mV |  | 33.68 |  |
+| gmin_move | <= 1 mV | 8.631e-05 | 0.0008804 | 6.728e-05 |
+| lp_dc_level | >= -50, <= 50 mV | -0.4987 | 0.221 | -3.284 |
+| iref_headroom | >= 0.1 V | 0.3035 | 0.2122 | 0.418 |
+| iset_vsd | >= 0.1 V | 0.2118 | 0.1006 | 0.3474 |
+| iset2_vsd | >= 0.1 V | 0.2181 | 0.1062 | 0.3545 |
+| iset1_junction | <= 1 % | 0.01014 | 0.01147 | 0.8018 |
+| iset2_junction | <= 1 % | 0.008438 | 0.01195 | 1.035 |
+| ib_vsd | >= 0.1 V | 0.2809 | 0.1946 | 0.3882 |
+| dda_gain_fast_low | >= 66 dB |  |  | 68.81 (vdd=0.55) |
+| dda_pm_margin_fast_low | >= 55 deg |  |  | 58.17 (vdd=0.55) |
+| loop_pm_margin_fast_low | >= 50 deg |  |  | 55.27 (vdd=0.55) |
+| dda_gain_margin_fast_low | >= 69 dB |  |  | 68.81 (vdd=0.55) |
+| thd_fast_cold | <= 1.5 % |  |  | 1.273 (temp=0) |
+| loop_damping | >= 0.4 | 0.5815 | 0.7797 | 0.4448 |
+| step_damping | >= 0.4 | 0.7797 | 0.7543 | 0.7797 |
+| q_mm_L | >= 0.60095, <= 0.81305 | 0.5504..0.8015 (30 samples, 3 sigma) | 0.3325..1.058 (30 samples, 3 sigma) | 0.595..0.7619 (30 samples, 3 sigma) |
+| q_mm_H | >= 0.60095, <= 0.81305 | 0.5625..0.8614 (30 samples, 3 sigma) | 0.2439..1.308 (30 samples, 3 sigma) | 0.6267..0.8176 (30 samples, 3 sigma) |
+| bp_gain_L | >= -0.5, <= 0.5 dB | 0.4121 | 0.7902 | 0.5314 |
+| bp_gain_H | >= -0.5, <= 0.5 dB | 0.8407 | 1.642 | 1 |
+| hp_gain_L | >= -0.5, <= 0.5 dB | 0.6945 | 1.007 | 0.842 |
+| hp_gain_H | >= -0.5, <= 0.5 dB | 3.005 | 0.06568 | 1.644 |
+| ta_phase_L | <= 3 deg | 2.383 | 2.775 | 1.744 |
+| ta_phase_H | <= 3 deg | 2.629 | 3.036 | 2.126 |
 
-Figures come from the CI run of the commit that adds this table (`make test`, which runs `signoff run
-signoff/jesquad.toml`). The DDA and TA are simulated from the extraction of the drawn core
-(`layout/jesquad_ddta.tcl`, capacitance only, wells included); the bias tree is a schematic. fo is where
-the LP phase crosses -90 deg, and Q is |LP(fo)|/|LP(fo/20)|. Mismatch cells give mean -+ 3 sigma of 30
-fixed-seed samples. The corners are tt (0.60 V, 27 C), ss_cold (ss, 0.55 V, 0 C, high R and C) and
-ff_hot (ff, 0.66 V, 70 C, low R and C); cells with a condition in brackets are crossings of the
-specification's ranges, kept as own rows. `make corners` prints the same table.
+Figures come from `make test` (which runs `signoff run signoff/jesquad.toml`) at commit 4eeb49a; the
+commits after it changed no circuit, only the ring bench's time step, the planted PPF1 fault (now drawn
+in the layout too) and documents. The ring rows come from `signoff sim signoff/jesquad.toml ring
+--corner tt,ss_cold,ff_hot` on the ring bench as committed. Every row is simulated with the DDA and TA
+extracted from the drawn core (`layout/jesquad_ddta.tcl`, capacitance only, wells included) and the
+bias tree as a schematic; signoff's own report calls such rows "on the schematic" because the bias is
+not drawn. fo is where the LP phase crosses -90 deg, and Q is |LP(fo)|/|LP(fo/20)|. Mismatch cells
+give mean -+ 3 sigma of 30 fixed-seed samples. The corners are tt (0.60 V, 27 C), ss_cold (ss,
+0.55 V, 0 C, high R and C) and ff_hot (ff, 0.66 V, 70 C, low R and C); cells with a condition in
+brackets are crossings of the specification's ranges, kept as own rows. `make corners` prints the
+same table.
 
-{SHIFT}
+The amplifier rows moved as follows from the bare schematic (`signoff sim ... dda loop --schematic`,
+no wiring at all) to the extracted core, at the same commit:
+
+| row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| dda_gain, dB | 78.05 to 78.05 | 77.10 to 76.98 | 71.53 to 71.55 |
+| dda_pm, deg | 57.0 to 52.4 | 81.0 to 79.5 | 59.5 to 53.2 |
+| loop_pm, deg | 53.1 to 48.2 | 76.7 to 75.0 | 57.7 to 51.5 |
+
+Before drawing, the schematic with estimated loads on every internal node read 57.5, 78.7 and
+55.6 deg of DDA margin (design notes); the extraction costs a little more than those estimates at tt.
+
+A damping figure of 0.7797 is the bound that the ring measurement gives when the second swing (or
+the step's overshoot) stays under 2 % of the first: at least that well damped.
 
 Outside CI, the ac, dda and ddta benches were also run with the passives against the transistors (ss
 at 0.55 V and 0 C with low R and C, ff at 0.66 V and 70 C with high R and C, a scratch configuration
@@ -60,6 +126,34 @@ frequency that the dda bench prints as bulk_corner_hz (231 Hz at ss_cold, 3.1 kH
 ff_hot on the extracted core); the capacitors sum above it. At ss_cold that corner lies between the
 two ranges' fo, so mismatch of the DDA moves range L's gains and not range H's. This is why the ratio
 across mismatch misses at ss_cold (`signoff/pending`).
+
+## Drawn core
+
+![Drawn DDTA core: the DDA with its four CB and CC on the left, the TA on the right](docs/ddta_core_layout.png)
+
+One DDTA is drawn (`layout/jesquad_ddta.tcl`, Magic's device generators placed and wired by explicit
+coordinates): the DDA leaf with its four input capacitors and CC, and the TA leaf. The input pair is a
+common-centroid cross-quad of split wells, PPF1 and PPF2 are in common centroid with dummies, the four
+CB form a 2 x 2 common-centroid array, the TA pair's wells stand side by side, and each bulk's
+follower stacks share rows. The script says what each arrangement cancels. `signoff/ddta_core.toml`
+(kind analog) brings zero DRC errors in KLayout and Magic, an LVS match and the extraction, and holds
+the DDA's gain with its next stage as load (78.1, 77.0 and 71.6 dB at tt, ss_cold and ff_hot); its CI
+run ends in SIGNOFF PASS. The extraction carries each n-well as a capacitor to the substrate (BULK1 and
+BULK2 about 60 fF each with their wiring, against the 0.4 pF that the first schematic assumed). A
+planted layout fault (one half of M7's well ring wired to BULK2) is caught by LVS.
+
+## Set-up
+
+```
+make typ RANGE=L     # the whole filter at typical, range L: fo, Q and the gain of each output
+make test            # unit tests, then signoff run on every configuration in signoff/
+```
+
+Each make target sets up what it needs: the xschem netlists, the layout under `build/layout/`, and
+the Python packages in `build/venv`. `make typ RANGE=H` runs range H. `make corners` runs every row at
+every corner and in the fixed-seed mismatch run and prints one table, row by corner. `make core` draws
+the DDA and TA in Magic, runs `signoff run signoff/ddta_core.toml` and then the amplifier benches on
+the extraction at the three corners. `make model` and `make datasheet` are not built yet.
 
 ## Pins
 

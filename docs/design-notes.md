@@ -263,6 +263,17 @@ unless another run is named.
 - **Loop gain inside the filter.** Opened inside the filter, each DDA's return ratio is below 1 at
   low frequency, because the integrator loops pass through the same amplifier. The loop bench reads
   the margin where the return ratio last falls through 1.
+- **Damping bench too slow on the extraction.** The ring bench ran the kicks and the 100 ms step
+  answer in one transient at 2 us steps; on the extracted leaves it took about 30 minutes a corner
+  and most of CI. The step now runs apart at 20 us steps: under 6 minutes a corner.
+- **Planted fault no longer caught.** The PPF1 fault patched only the DDA schematic; once the leaf was
+  drawn, every bench simulated its extraction and the slip never reached the loop bench. The patch now
+  draws the same slip in the layout script's table as well, and the loop bench reports -83 to
+  -100 deg at the three corners.
+- **Junction share by terminals.** The dc bench read the TA pair's junction current by device probes,
+  which do not exist on an extracted leaf. The junction bench now holds each TA's pins with their own
+  sources and reads the current out of the bulk pins against the tail: that counts the drain junctions
+  too, so the figure rose from 0.89 to 1.11 % at ff_hot on the same circuit.
 
 ## Layout
 
