@@ -106,6 +106,10 @@ at 0.55 V and 0 C with low R and C, ff at 0.66 V and 70 C with high R and C, a s
 that adds those two corners): Q reads 0.675-0.806 there, and the misses are the rows already missed at
 the three corners.
 
+A clean clone's `.ci/run` (commit ed618be, empty HOME, 8 cores) took 1483 s after installing its
+Python packages; it ended with SIGNOFF PASS for `signoff/ddta_core.toml` and SIGNOFF OPEN for
+`signoff/jesquad.toml`, so nothing of the filter is signed off yet.
+
 Rows that are missed or parts not built yet are in `signoff/pending`, with their best figures and
 reasons. Design failures met so far are in `docs/design-notes.md`; the findings of every design review
 and the runs that cover them are in `docs/design-review.md`.
