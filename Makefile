@@ -41,7 +41,7 @@ corners: netlists layout venv
 
 # DRAWN CORE: layout, its sign-off, then the amplifier rows on the extracted leaves
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CORNERS := tt ss_cold ff_hot
+CORNERS := tt,ss_cold,ff_hot
 LAYOUTS := build/layout/jesquad_dda.gds build/layout/jesquad_ta.gds
 
 layout: $(LAYOUTS)
@@ -54,9 +54,8 @@ $(LAYOUTS) &: layout/jesquad_ddta.tcl
 
 core: netlists layout venv
 	@status=0; signoff run signoff/ddta_core.toml -j 2 --out build/core_run || status=$$?; \
-	for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) dda loop --corner $$corner -j 2 --out build/core_sim_$$corner || exit 1; \
-	done; exit $$status
+	signoff sim $(CONFIG) dda loop --corner $(CORNERS) -j 2 --out build/core_sim || exit 1; \
+	exit $$status
 
 model datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1

@@ -1,4 +1,4 @@
-* jesquad junction: source-bulk junction share of each TA tail in range L
+* jesquad junction: junction share of each TA tail in range L
 * Terminal currents only, so that the figure holds on the extracted TA: the share is the current out
 * of each pair's bulk pins over the current into its tail (drain-bulk junctions and well leakage count too)
 .include design/jesquad_ddta.spice

@@ -170,15 +170,20 @@ def phase_deg(h):
 
 # FREQUENCY RESPONSE
 
-def magnitude_at(freq, h, f):
-    """|h| at f, interpolated log-log."""
+def check_point(freq, h, f):
+    """As check_frequency, with f inside the data and no zero magnitude."""
     freq, h = check_frequency(freq, h)
     if not freq[0] * (1 - 1e-9) <= f <= freq[-1] * (1 + 1e-9):
         raise ValueError(f"{f:.4g} Hz lies outside the data ({freq[0]:.4g}-{freq[-1]:.4g} Hz)")
-    magnitude = np.abs(h)
-    if np.any(magnitude <= 0):
+    if np.any(np.abs(h) <= 0):
         raise ValueError("zero magnitude in the data")
-    return float(np.exp(np.interp(math.log(f), np.log(freq), np.log(magnitude))))
+    return freq, h
+
+
+def magnitude_at(freq, h, f):
+    """|h| at f, interpolated log-log."""
+    freq, h = check_point(freq, h, f)
+    return float(np.exp(np.interp(math.log(f), np.log(freq), np.log(np.abs(h)))))
 
 
 def gain_db_at(freq, h, f):
@@ -188,11 +193,7 @@ def gain_db_at(freq, h, f):
 
 def phase_lag_deg_at(freq, h, f):
     """Phase lag of h at f in degrees, positive for a delay; h must start within 90 deg of 0."""
-    freq, h = check_frequency(freq, h)
-    if not freq[0] * (1 - 1e-9) <= f <= freq[-1] * (1 + 1e-9):
-        raise ValueError(f"{f:.4g} Hz lies outside the data ({freq[0]:.4g}-{freq[-1]:.4g} Hz)")
-    if np.any(np.abs(h) <= 0):
-        raise ValueError("zero magnitude in the data")
+    freq, h = check_point(freq, h, f)
     # A transconductor into a capacitor leads at low frequency, through its output conductance.
     phase = phase_deg(h)
     if abs(phase[0]) >= 90.0:
