@@ -1,0 +1,53 @@
+// Range controller of the jesquad filter: drives RANGE from a synchronised request and holds ready low while the filter settles.
+module jesquad_ctl #(
+  // COUNTS, in cycles of the 32.768 kHz clock (30.52 us)
+  // Start-up: the startup row's limit of 100 ms covers the bias and the outputs at every corner.
+  parameter int unsigned START_COUNT = 3277,
+  // Into range L: ten envelope time constants, 10/(0.707*2*pi*fo), at the lowest fo_L that the
+  // lp_fo_L row allows (28 Hz), 80 ms; the measured bias hand-over adds to it.
+  parameter int unsigned SETTLE_L = 2622,
+  // Into range H: the same at the lowest fo_H allowed (224 Hz), 10 ms, plus the bias hand-over.
+  parameter int unsigned SETTLE_H = 328
+) (
+  input  logic clk,        // 32.768 kHz, 1.8 V domain
+  input  logic rst_n,      // asynchronous, active low
+  input  logic range_req,  // 0 = L, 1 = H, from the system, asynchronous
+  output logic range,      // to the filter's RANGE pin
+  output logic ready
+);
+
+  localparam int unsigned MAX_COUNT = (START_COUNT > SETTLE_L) ?
+      ((START_COUNT > SETTLE_H) ? START_COUNT : SETTLE_H) :
+      ((SETTLE_L > SETTLE_H) ? SETTLE_L : SETTLE_H);
+  localparam int WIDTH = $clog2(MAX_COUNT + 1);
+
+  logic [1:0] sync;
+  logic [WIDTH-1:0] count;
+  logic [WIDTH-1:0] settle;
+
+  // REQUEST SYNCHRONISER
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) sync <= 2'b00;
+    else        sync <= {sync[0], range_req};
+
+  // A change in the middle of a count keeps the longer of the two waits.
+  assign settle = sync[1] ? WIDTH'(SETTLE_H) : WIDTH'(SETTLE_L);
+
+  // RANGE AND SETTLE COUNT
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      range <= 1'b0;
+      count <= WIDTH'(START_COUNT);
+    end else if (sync[1] != range) begin
+      range <= sync[1];
+      count <= (count > settle) ? count : settle;
+    end else if (count != '0) begin
+      count <= count - 1'b1;
+    end
+
+  // READY
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) ready <= 1'b0;
+    else        ready <= (count == '0) && (sync[1] == range);
+
+endmodule
