@@ -20,7 +20,7 @@ venv: $(VENV)/ready
 $(VENV)/ready:
 	@mkdir -p build
 	python3 -m venv $(VENV) || { apt-get update -q && apt-get install -y -q python3-venv && python3 -m venv $(VENV); }
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
 	touch $@
 
 netlists: $(NETLISTS)
@@ -57,8 +57,14 @@ core: netlists layout venv
 	signoff sim $(CONFIG) dda loop --corner $(CORNERS) -j 2 --out build/core_sim || exit 1; \
 	exit $$status
 
-model datasheet:
+model:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
+
+# DATASHEET from the latest sign-off runs; each configuration is run first where it has no report
+datasheet: netlists layout venv
+	@[ -f build/signoff/jesquad/report.json ] || signoff run $(CONFIG)
+	@[ -f build/signoff/ddta_core/report.json ] || signoff run signoff/ddta_core.toml
+	$(PYTHON) docs/make_datasheet.py
 
 test: netlists layout venv
 	$(PYTHON) -m pytest -q tests
