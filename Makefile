@@ -11,7 +11,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists layout venv typ corners core model datasheet test clean
+.PHONY: all netlists layout venv typ corners core ctl flow model datasheet test clean
 
 all: netlists
 
@@ -56,6 +56,13 @@ core: netlists layout venv
 	@status=0; signoff run signoff/ddta_core.toml -j 2 --out build/core_run || status=$$?; \
 	signoff sim $(CONFIG) dda loop --corner $(CORNERS) -j 2 --out build/core_sim || exit 1; \
 	exit $$status
+
+# RANGE CONTROLLER: bench and reset test in Icarus, then the stock flow to a routed layout
+ctl:
+	benches/ctl/run.sh build/ctl
+
+flow: venv
+	flow/run.sh build/flow
 
 model datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1

@@ -21,21 +21,32 @@ module jesquad_ctl #(
       ((SETTLE_L > SETTLE_H) ? SETTLE_L : SETTLE_H);
   localparam int WIDTH = $clog2(MAX_COUNT + 1);
 
+  logic [1:0] release_sync;
+  logic reset_n;
   logic [1:0] sync;
   logic [WIDTH-1:0] count;
   logic [WIDTH-1:0] settle;
 
-  // REQUEST SYNCHRONISER
+  // RESET SYNCHRONISER
+  // Reset asserts at once but is released on a clock edge, so that no bit of the count leaves reset
+  // a cycle apart from the others and wakes with a shorter start-up wait.
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) sync <= 2'b00;
+    if (!rst_n) release_sync <= 2'b00;
+    else        release_sync <= {release_sync[0], 1'b1};
+
+  assign reset_n = release_sync[1];
+
+  // REQUEST SYNCHRONISER
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) sync <= 2'b00;
     else        sync <= {sync[0], range_req};
 
   // A change in the middle of a count keeps the longer of the two waits.
   assign settle = sync[1] ? WIDTH'(SETTLE_H) : WIDTH'(SETTLE_L);
 
   // RANGE AND SETTLE COUNT
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
       range <= 1'b0;
       count <= WIDTH'(START_COUNT);
     end else if (sync[1] != range) begin
@@ -46,8 +57,8 @@ module jesquad_ctl #(
     end
 
   // READY
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) ready <= 1'b0;
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) ready <= 1'b0;
     else        ready <= (count == '0) && (sync[1] == range);
 
 endmodule

@@ -175,6 +175,46 @@ the extraction at the three corners. `make model` and `make datasheet` are not b
 
 IREF0 = 5.1 nA sets fo_H at 311 Hz at typical (benches/reference.spice); a higher IREF0 would squeeze the ISET1 tail at ss_cold.
 
+## Range controller
+
+`rtl/jesquad_ctl.sv` runs in the chip's 1.8 V domain on the 32.768 kHz clock. The request passes two
+synchroniser flops before it drives the filter's RANGE pin, and `ready` drops on the edge that
+changes RANGE. It rises again once the new range's settle count has run out, or, after reset, the
+start-up count; a change during a count keeps the longer of the two waits. Reset asserts at once and
+is released through two flops of its own. The counts are parameters in clock cycles, stated in the
+code with their reasons.
+
+| port | direction | description |
+|---|---|---|
+| clk | input | 32.768 kHz |
+| rst_n | input | asynchronous reset, active low |
+| range_req | input | requested range from the system (0 = L, 1 = H), asynchronous |
+| range | output | to the filter's RANGE pin |
+| ready | output | high while the filter has settled in the range that RANGE selects |
+
+The `ctl` bench (`benches/ctl/`, Icarus) drives the real-number model with the controller and holds
+a second and third copy of the model in ranges L and H from the start, all on the same 20 Hz,
+80 mVpp sine. From a fixed seed it applies random requests, glitches shorter than a clock period,
+requests during settling and start-up, and a reset in operation. It counts a failure whenever ready
+is high while LP is 1 % of the input amplitude or more away from the copy held in the same range,
+whenever RANGE differs from the request two clock edges earlier, and whenever ready rises before or
+more than three cycles after its count. A reset test counts every unknown output from the first
+reset on, with the clock running and stopped. `make ctl` runs both; `make flow` runs the kit's stock
+OpenROAD flow (sky130hd) on the controller, with the SDC in `flow/`, and times the routed layout in
+OpenSTA at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, one at a time,
+with a 5 % derate on cells and nets.
+
+| row | limit | figure |
+|---|---|---|
+| ctl_bench | 0 | 0 failures (53 range changes, 13 glitches, 30 requests during settling) |
+| ctl_reset | 0 | 0 unknown outputs |
+| flow_violations | 0 | 0 (routing DRC, antennas, KLayout DRC of the GDS, the flow's slew, load, fanout, setup and hold counts) |
+| flow_slack_slow | >= 0 ns | 0.214 ns (hold; setup 24.4 us) |
+| flow_slack_fast | >= 0 ns | 0.087 ns (removal of the released reset) |
+
+The model settles within 1 % in 21.0 ms into range L and 2.7 ms into range H, so ready rises 59 ms
+and 7.4 ms after LP has settled at typical.
+
 ## Tools
 
 The project needs the machine's EDA tools: ngspice 45, xschem and Magic with sky130A under PDK_ROOT,
@@ -190,6 +230,8 @@ signed off; SIGNOFF OPEN means that everything that failed is on the pending lis
 | design/ | xschem leaves (DDA, TA, bias) and the SPICE levels above them (DDTA, filter) |
 | layout/ | Magic Tcl script of the drawn core (DDA and TA leaves) |
 | benches/ | ngspice decks and their Python measurements |
+| rtl/ | range controller (SystemVerilog) |
+| flow/ | the controller's flow configuration, SDC, flow and timing scripts |
 | signoff/ | configurations (the filter, kind models; the drawn core, kind analog), locked limits, pending list |
 | tests/ | unit tests of the measurements, their inputs (cases/) and planted faults (faults/) |
 | docs/ | design notes, design review, layout plot and its script |

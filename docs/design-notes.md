@@ -343,3 +343,15 @@ of cells with a metal1 routing channel between rows and metal2 trunks at the lef
   metal1 spacing, so it was dropped. What closed the row was the smaller pair (next entry), whose
   own drain junction and overlap are a large part of the D node: 2.60 and 2.84 deg at ss_cold,
   2.22 and 2.45 at tt, 1.59 and 1.96 at ff_hot.
+
+## Range controller
+
+- **Reset released off the clock.** The first controller released every register straight from the
+  asynchronous `rst_n`. A release close to a clock edge can let some bits of the count leave reset a
+  cycle before the others, so the first decrement lands on only part of the register: a start-up
+  count whose first step clears several bits can wake near zero and raise ready at once. No bench
+  showed it, since simulation has no recovery window. Fix: `rst_n` clears a two-flop reset
+  synchroniser at once and is released on its second clock edge; every other register takes the
+  synchronised reset. The flow then times the release as an ordinary removal and recovery path
+  (0.087 ns of removal slack at the fast corner).
+
