@@ -33,6 +33,10 @@ def antenna_violations(route_log):
     return nets + pins
 
 
+def synthesis_problems(check_report):
+    return last_count(check_report, r"Found and reported (\d+) problems", "synthesis check count")
+
+
 def klayout_violations(lyrdb):
     try:
         root = ElementTree.fromstring(lyrdb)
@@ -81,6 +85,7 @@ def main(work):
     reports = work / "orfs/reports" / DESIGN
     route_log = read(logs / "5_2_route.log")
 
+    synthesis = synthesis_problems(read(reports / "synth_check.txt"))
     route = route_violations(route_log, read(reports / "5_route_drc.rpt"))
     antenna = antenna_violations(route_log)
     klayout = klayout_violations(read(reports / "6_drc.lyrdb"))
@@ -88,11 +93,12 @@ def main(work):
     slow = worst_slack(read(work / "sta_slow.rpt"))
     fast = worst_slack(read(work / "sta_fast.rpt"))
 
+    print(f"synth_check = {synthesis}")
     print(f"route_drc = {route}")
     print(f"antenna = {antenna}")
     print(f"klayout_drc = {klayout}")
     print(f"final_checks = {final}")
-    print(f"violations = {route + antenna + klayout + final}")
+    print(f"violations = {synthesis + route + antenna + klayout + final}")
     print(f"slack_slow_ns = {slow:.4f}")
     print(f"slack_fast_ns = {fast:.4f}")
 

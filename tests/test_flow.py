@@ -43,11 +43,12 @@ def log(work, name):
 def test_known_reports(tmp_path):
     status, figures, _ = run_post(work_folder(tmp_path))
     assert status == 0
+    assert figures["synth_check"] == 1
     assert figures["route_drc"] == 3
     assert figures["antenna"] == 3
     assert figures["klayout_drc"] == 2
     assert figures["final_checks"] == 5
-    assert figures["violations"] == 13
+    assert figures["violations"] == 14
     assert figures["slack_slow_ns"] == pytest.approx(-0.0425)
     assert figures["slack_fast_ns"] == pytest.approx(0.1482)
 
@@ -63,6 +64,7 @@ def test_setup_worse_than_hold(tmp_path):
 def test_clean_reports(tmp_path):
     work = work_folder(tmp_path)
     report(work, "5_route_drc.rpt").write_text("")
+    report(work, "synth_check.txt").write_text("Found and reported 0 problems.\n")
     log(work, "5_2_route.log").write_text(
         "[INFO DRT-0199]   Number of violations = 2.\n[INFO DRT-0199]   Number of violations = 0.\n"
         "[INFO ANT-0002] Found 0 net violations.\n[INFO ANT-0001] Found 0 pin violations.\n")
@@ -87,7 +89,7 @@ def test_router_count_outweighs_empty_report(tmp_path):
 
 # MISSING OR GARBLED REPORTS
 
-@pytest.mark.parametrize("name", ["5_route_drc.rpt", "6_drc.lyrdb"])
+@pytest.mark.parametrize("name", ["5_route_drc.rpt", "6_drc.lyrdb", "synth_check.txt"])
 def test_missing_report_fails(tmp_path, name):
     work = work_folder(tmp_path)
     report(work, name).unlink()
@@ -131,6 +133,13 @@ def test_route_log_without_count_fails(tmp_path):
     work = work_folder(tmp_path)
     log(work, "5_2_route.log").write_text("[INFO ANT-0002] Found 0 net violations.\n"
                                            "[INFO ANT-0001] Found 0 pin violations.\n")
+    status, _, _ = run_post(work)
+    assert status != 0
+
+
+def test_synthesis_check_without_count_fails(tmp_path):
+    work = work_folder(tmp_path)
+    report(work, "synth_check.txt").write_text("Checking module jesquad_ctl...\n")
     status, _, _ = run_post(work)
     assert status != 0
 

@@ -208,7 +208,7 @@ with a 5 % derate on cells and nets.
 |---|---|---|
 | ctl_bench | 0 | 0 failures (53 range changes, 13 glitches, 30 requests during settling) |
 | ctl_reset | 0 | 0 unknown outputs |
-| flow_violations | 0 | 0 (routing DRC, antennas, KLayout DRC of the GDS, the flow's slew, load, fanout, setup and hold counts) |
+| flow_violations | 0 | 0 (synthesis check, routing DRC, antennas, KLayout DRC of the GDS, the flow's slew, load, fanout, setup and hold counts) |
 | flow_slack_slow | >= 0 ns | 0.214 ns (hold; setup 24.4 us) |
 | flow_slack_fast | >= 0 ns | 0.087 ns (removal of the released reset) |
 
