@@ -9,7 +9,7 @@ module jesquad_ctl_tb;
   localparam int EVENTS = 48;
   localparam real VCM = 0.3;
   localparam real AMPLITUDE_V = 0.04;           // 80 mVpp about mid-supply
-  localparam real SINE_HZ = 20.0;               // in band of both ranges, far from either fo
+  localparam real SINE_HZ = 20.0;               // passed by both ranges, LP phases 38 deg apart
   localparam real INPUT_STEP_NS = 10.0e3;
   localparam real CHECK_STEP_NS = 20.0e3;
   localparam real TOLERANCE_V = 0.01 * AMPLITUDE_V;
