@@ -2,6 +2,8 @@
 # Stock OpenROAD flow on the range controller, then OpenSTA on the routed result at one corner a session.
 set -euo pipefail
 cd "$(dirname "$0")/.."
+: "${FLOW_HOME:?FLOW_HOME must name the stock OpenROAD flow}"
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 work=$(realpath -m "${1:-${SIGNOFF_DIR:-build/flow}}")
 orfs=(make -C "$FLOW_HOME" DESIGN_CONFIG="$PWD/flow/config.mk" WORK_HOME="$work/orfs" NUM_CORES=2)
 mkdir -p "$work"
