@@ -219,10 +219,11 @@ and 7.4 ms after LP has settled at typical.
 
 The project needs the machine's EDA tools: ngspice 45, xschem and Magic with sky130A under PDK_ROOT,
 Netgen and KLayout (used by `signoff` for LVS and DRC), Icarus Verilog for the controller's benches,
-Yosys and OpenROAD with the stock OpenROAD flow under FLOW_HOME for its layout, Python 3 with numpy, scipy and pytest (installed
-into `build/venv` by the Makefile), and `signoff`, the sign-off command, which judges every row of the
-specification from the project's benches. Only a last line of SIGNOFF PASS from `signoff run` is
-signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+Yosys and OpenROAD with the stock OpenROAD flow under FLOW_HOME for its layout, Python 3 with numpy,
+scipy and pytest (installed into `build/venv` by the Makefile), and `signoff`, the sign-off command,
+which judges every row of the specification from the project's benches. Only a last line of SIGNOFF
+PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the
+pending list.
 
 ## Repository
 
