@@ -11,7 +11,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists layout venv typ corners core model datasheet test clean
+.PHONY: all netlists layout venv cosim typ corners core model datasheet test clean
 
 all: netlists
 
@@ -25,6 +25,15 @@ $(VENV)/ready:
 
 netlists: $(NETLISTS)
 
+# CONTROLLER FOR THE MODE-CHANGE BENCH, compiled for d_cosim
+COSIM := build/cosim/jesquad_ctl_cosim.vvp
+
+cosim: $(COSIM)
+
+$(COSIM): benches/jesquad_ctl_cosim.sv rtl/jesquad_ctl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
 build/%.spice: design/%.sch
 	@mkdir -p build $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build -N $*.spice $<
@@ -35,7 +44,7 @@ typ: netlists layout venv
 	signoff sim $(CONFIG) ac --corner tt --samples 0 | $(PYTHON) benches/pick_range.py $(RANGE)
 
 # EVERY BINDING ROW AT EVERY CORNER AND IN THE MISMATCH RUN
-corners: netlists layout venv
+corners: netlists layout venv cosim
 	signoff run $(CONFIG)
 	$(PYTHON) benches/corner_table.py $(CONFIG) build/signoff/jesquad/spec/values.csv
 
@@ -60,7 +69,7 @@ core: netlists layout venv
 model datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
-test: netlists layout venv
+test: netlists layout venv cosim
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \

@@ -1,4 +1,4 @@
-* jesquad start-up: supply ramp from a zero state, range H
+* jesquad start-up: supply ramp from a zero state, range H, then range L
 .include design/jesquad_ddta.spice
 .include design/jesquad.spice
 
@@ -17,8 +17,14 @@ chp hp 0 0.5p
 set wr_singlescale
 set wr_vecnames
 op
-wrdata final.txt i(vdd) v(lp) v(bp) v(hp)
+wrdata final_h.txt i(vdd) v(lp) v(bp) v(hp)
 tran 20u 200m 0 100u uic
-wrdata startup.txt i(vdd) v(lp) v(bp) v(hp)
+wrdata startup_h.txt i(vdd) v(lp) v(bp) v(hp)
+alterparam rng=0
+reset
+op
+wrdata final_l.txt i(vdd) v(lp) v(bp) v(hp)
+tran 20u 200m 0 100u uic
+wrdata startup_l.txt i(vdd) v(lp) v(bp) v(hp)
 .endc
 .end

@@ -31,12 +31,12 @@ C {devices/lab_pin.sym} 980 0 0 0 {name=l10 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {IB tree feed, 1 IREF} 1060 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 0 0 0 {name=MN3 L=16 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 0 0 0 {name=MN3 L=16 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l13 sig_type=std_logic lab=WELL}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l14 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {well sink, 2 IREF: junctions set body bias (0.37 V cold, 0.13 V hot)} 1560 -20 0 0 0.2 0.2 {}
+T {well sink, 2.5 IREF: junctions set body bias; W=20 holds the level with MPH's well added} 1560 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MP0 L=0.875 W=5840 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -370 0 0 {name=l17 sig_type=std_logic lab=GATE_ISET}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l18 sig_type=std_logic lab=GATE_ISET}
@@ -164,18 +164,36 @@ C {devices/lab_pin.sym} 2420 -1070 0 0 {name=l109 sig_type=std_logic lab=IB3}
 C {devices/lab_pin.sym} 2380 -1100 0 0 {name=l110 sig_type=std_logic lab=GATE_IB}
 C {devices/lab_pin.sym} 2420 -1130 0 0 {name=l111 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2420 -1100 0 0 {name=l112 sig_type=std_logic lab=WELL}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -1500 0 0 {name=MSW L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 -1530 0 0 {name=l113 sig_type=std_logic lab=GATE_HIGH}
-C {devices/lab_pin.sym} -20 -1500 0 0 {name=l114 sig_type=std_logic lab=RANGE_HIGH}
-C {devices/lab_pin.sym} 20 -1470 0 0 {name=l115 sig_type=std_logic lab=GATE_ISET}
-C {devices/lab_pin.sym} 20 -1500 0 0 {name=l116 sig_type=std_logic lab=VSS}
-T {pass: slices 2-8 to gate line in H} 60 -1520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -1500 0 0 {name=MPU L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 -1470 0 0 {name=l117 sig_type=std_logic lab=GATE_HIGH}
-C {devices/lab_pin.sym} 380 -1500 0 0 {name=l118 sig_type=std_logic lab=RANGE_HIGH}
-C {devices/lab_pin.sym} 420 -1530 0 0 {name=l119 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 420 -1500 0 0 {name=l120 sig_type=std_logic lab=VDD}
-T {pull-up: slices 2-8 off in L; own well at VDD} 460 -1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -1800 0 0 {name=MPH L=0.875 W=5840 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -1770 0 0 {name=l201 sig_type=std_logic lab=GATE_HIGH}
+C {devices/lab_pin.sym} -20 -1800 0 0 {name=l202 sig_type=std_logic lab=GATE_HIGH}
+C {devices/lab_pin.sym} 20 -1830 0 0 {name=l203 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 -1800 0 0 {name=l204 sig_type=std_logic lab=WELL}
+T {idle slices' own diode, copy of MP0, so GATE_ISET never shares charge} 60 -1820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 300 0 0 {name=MNH L=16 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1520 270 0 0 {name=l205 sig_type=std_logic lab=SINK_HIGH}
+C {devices/lab_pin.sym} 1480 300 0 0 {name=l206 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 1520 330 0 0 {name=l207 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1520 300 0 0 {name=l208 sig_type=std_logic lab=VSS}
+T {copy of MN1: IREF into the idle diode in H} 1560 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -1500 0 0 {name=MSH L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 -1530 0 0 {name=l209 sig_type=std_logic lab=GATE_HIGH}
+C {devices/lab_pin.sym} -20 -1500 0 0 {name=l210 sig_type=std_logic lab=RANGE_HIGH}
+C {devices/lab_pin.sym} 20 -1470 0 0 {name=l211 sig_type=std_logic lab=SINK_HIGH}
+C {devices/lab_pin.sym} 20 -1500 0 0 {name=l212 sig_type=std_logic lab=VSS}
+T {switches the idle diode's sink; VGS near VDD in H} 60 -1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -1500 0 0 {name=MPU L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -1470 0 0 {name=l213 sig_type=std_logic lab=GATE_HIGH}
+C {devices/lab_pin.sym} 380 -1500 0 0 {name=l214 sig_type=std_logic lab=RANGE_HIGH}
+C {devices/lab_pin.sym} 420 -1530 0 0 {name=l215 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 420 -1500 0 0 {name=l216 sig_type=std_logic lab=VDD}
+T {final pull-up to VDD in L; L=1, since L=0.15 leaks 1 nA when off at ff_hot} 460 -1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -1800 0 0 {name=MPN L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 -1830 0 0 {name=l217 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 380 -1800 0 0 {name=l218 sig_type=std_logic lab=RANGE_LOW}
+C {devices/lab_pin.sym} 420 -1770 0 0 {name=l219 sig_type=std_logic lab=GATE_HIGH}
+C {devices/lab_pin.sym} 420 -1800 0 0 {name=l220 sig_type=std_logic lab=VSS}
+T {fast pull-up in L: nA at ss_cold, where a pfet gives pA; VGS < -0.1 V in H} 460 -1820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -1500 0 0 {name=MI1P L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -1470 0 0 {name=l121 sig_type=std_logic lab=RANGE_LOW}
 C {devices/lab_pin.sym} 780 -1500 0 0 {name=l122 sig_type=std_logic lab=RANGE}

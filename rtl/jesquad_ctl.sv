@@ -1,13 +1,16 @@
 // Range controller of the jesquad filter: drives RANGE from a synchronised request and holds ready low while the filter settles.
 module jesquad_ctl #(
   // COUNTS, in cycles of the 32.768 kHz clock (30.52 us)
-  // Start-up: the startup row's limit of 100 ms covers the bias and the outputs at every corner.
+  // Start-up: the startup row's limit of 100 ms; LP is within 1 % of the input amplitude of its
+  // steady response 64 ms after the supply ramp at ss_cold, the slowest corner (mode bench).
   parameter int unsigned START_COUNT = 3277,
   // Into range L: ten envelope time constants, 10/(0.707*2*pi*fo), at the lowest fo_L that the
-  // lp_fo_L row allows (28 Hz), 80 ms; the measured bias hand-over adds to it.
-  parameter int unsigned SETTLE_L = 2622,
-  // Into range H: the same at the lowest fo_H allowed (224 Hz), 10 ms, plus the bias hand-over.
-  parameter int unsigned SETTLE_H = 328
+  // lp_fo_L row allows (28 Hz), 80.4 ms; twice the measured change (LP 16.6 ms, ISET 11.2 ms at
+  // ss_cold) is shorter.
+  parameter int unsigned SETTLE_L = 2635,
+  // Into range H: twice the measured change, LP settled 6.5 ms after the pin at ss_cold (ISET
+  // 6.1 ms), 13 ms; ten envelope time constants at the lowest fo_H allowed (224 Hz) are 10.05 ms.
+  parameter int unsigned SETTLE_H = 426
 ) (
   input  logic clk,        // 32.768 kHz, 1.8 V domain
   input  logic rst_n,      // asynchronous, active low

@@ -324,24 +324,47 @@ def test_latest_settle_both_orders():
         assert time == pytest.approx(2e-3 * math.log(100), rel=0.001)
 
 
+def startup_ranges(folder, stretch_l=1.0, stretch_h=1.0):
+    """Both ranges' start-up files from the RC case, each with its time axis stretched."""
+    for suffix, stretch in (("l", stretch_l), ("h", stretch_h)):
+        shutil.copy(CASES / "final.txt", folder / f"final_{suffix}.txt")
+        table = measure.read_table(CASES / "startup.txt")
+        table["time"] = table["time"] * stretch
+        write_table(folder / f"startup_{suffix}.txt", table)
+
+
 def test_post_startup(run_copy):
     tau, ramp = 0.5e6 * 20e-9, 1e-3
-    expected = tau * math.log(30 * tau / ramp * (math.exp(ramp / tau) - 1))
+    expected = tau * math.log(30 * tau / ramp * (math.exp(ramp / tau) - 1)) * 1e3
+    startup_ranges(run_copy)
     figures = figures_of(run_post("post_startup.py", run_copy))
-    assert figures == {"t_start_ms": pytest.approx(expected * 1e3, rel=0.005)}
+    assert figures == {"t_start_l_ms": pytest.approx(expected, rel=0.005),
+                       "t_start_h_ms": pytest.approx(expected, rel=0.005),
+                       "t_start_ms": pytest.approx(expected, rel=0.005)}
+
+    # The worse range, in both orders
+    for stretch_l, stretch_h in ((2.0, 1.0), (1.0, 2.0)):
+        startup_ranges(run_copy, stretch_l, stretch_h)
+        figures = figures_of(run_post("post_startup.py", run_copy))
+        assert figures["t_start_l_ms"] == pytest.approx(expected * stretch_l, rel=0.005)
+        assert figures["t_start_h_ms"] == pytest.approx(expected * stretch_h, rel=0.005)
+        assert figures["t_start_ms"] == pytest.approx(expected * 2, rel=0.005)
 
 
 def test_post_startup_fails(run_copy):
+    startup_ranges(run_copy)
     lines = (CASES / "startup.txt").read_text().splitlines()
-    (run_copy / "startup.txt").write_text("\n".join(lines[:25]) + "\n")
+    (run_copy / "startup_l.txt").write_text("\n".join(lines[:25]) + "\n")
     assert_fails(run_post("post_startup.py", run_copy))
 
+    startup_ranges(run_copy)
     table = measure.read_table(CASES / "startup.txt")
     del table["v(bp)"]
-    write_table(run_copy / "startup.txt", table)
+    write_table(run_copy / "startup_h.txt", table)
     assert_fails(run_post("post_startup.py", run_copy))
 
-    (run_copy / "final.txt").unlink()
+    startup_ranges(run_copy)
+    (run_copy / "final_h.txt").unlink()
     assert_fails(run_post("post_startup.py", run_copy))
 
 

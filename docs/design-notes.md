@@ -257,6 +257,27 @@ unless another run is named.
   the whole filter the ratio is 7.62 at the low 3 sigma bound of 30 samples (row fo_ratio_mm).
 - **IB over corners.** IB/IREF runs from 1.68 (ss_cold) to 2.13 (ff_hot) because the IB diode and
   its outputs sit at different VSD. Partly mended with L = 0.35.
+- **Slow range change and ISET collapse.** The idle slices' gate line GATE_HIGH (about 53 pF) was
+  joined to GATE_ISET by a pass nfet in range H and pulled to VDD by a 0.42/1 pfet in range L. That
+  pfet sources about 20 pA at ss_cold, so after a change to L the idle slices turned off over
+  hundreds of milliseconds; in a deck of the bias alone with a 10 us RANGE edge at ss_cold, ISET1
+  read 3.39 nA 10 ms after the edge, 0.913 nA after 100 ms and 0.665 nA after 150 ms, still
+  falling (final 0.52 nA). Going back to H, the line's charge was shared with GATE_ISET and every
+  slice dipped before the diode pulled it back. Fix: the idle slices get their own diode MPH, a
+  copy of MP0 in the same well, fed by MNH, a copy of MN1, through the switch MSH in range H, so
+  GATE_ISET never meets GATE_HIGH. In range L a 20/0.5 nfet (MPN, gate at RANGE_LOW) lifts the line
+  by nanoamperes even at ss_cold, where a pfet of any reasonable size gives picoamperes, and a 1/1
+  pfet takes it the rest of the way to VDD. The same deck now reads ISET1 within 1 % of final
+  12.8 ms after H to L and 6.1 ms after L to H at ss_cold (10.7 and 6.0 ms at tt, 2.7 and 3.7 ms at
+  ff_hot).
+  On the way: the pfet pull-up at L = 0.15 leaked 1.07 nA while off at ff_hot, which lifted
+  GATE_HIGH 7.5 mV over GATE_ISET and cut ISET1 in range H by 16 %; it is L = 1 now. A 40 um MPN
+  settled H to L faster (8.8 ms at ss_cold) but coupled a deeper dip into ISET1 through the wells
+  at tt (0.41 against a final 0.62 nA), so it stays 20 um. MPH's well junction raised WELL by
+  2.4 mV at ff_hot, which moved iset2_junction from 1.0348 to 1.0351 %; the well sink MN3 at
+  W = 20 (2.5 IREF) brings it to 1.0341 % (iset1_junction 0.8018 to 0.8013 %, the ISET1 tail's VSD
+  at ss_cold 100.58 to 100.60 mV, ISET2's 106.25 to 106.26 mV, IB1's 194.63 to 194.57 mV).
+  fo_ratio moves from 7.804, 7.560 and 7.933 to 7.795, 7.546 and 7.923 (tt, ss_cold, ff_hot).
 
 ## Benches
 
@@ -274,6 +295,23 @@ unless another run is named.
   which do not exist on an extracted leaf. The junction bench now holds each TA's pins with their own
   sources and reads the current out of the bulk pins against the tail: that counts the drain junctions
   too, so the figure rose from 0.89 to 1.11 % at ff_hot on the same circuit.
+- **Currents that rang after an edge.** In the first range-change deck the ammeters on ISET1 and
+  ISET2 read a steady 1.15 nA more than the slices' drain currents, with the sign flipping after
+  the next edge, and node voltages that matched to the millivolt. Trapezoidal integration rings
+  from step to step on a node held only by capacitance and a current source, and the ammeter
+  carries that ringing. The mode bench runs with gear and reads ISET from the slices' drain
+  currents, which the schematic bias keeps.
+- **Clock cost in the mode bench.** A 32.768 kHz clock from an analog pulse source through an
+  adc_bridge cost four to five timepoints a clock period (36 900 for 40 ms in a small deck), which
+  would take the extracted filter hours. From a d_osc digital oscillator the same 40 ms took 931
+  timepoints with the same controller timing, so the clock stays digital and only the controller's
+  outputs cross into the analog side, through a dac_bridge and a 1.8 V buffer of two inverters.
+  A clock generated inside the Icarus module does not work: its delays advance only when an input
+  changes, so the counts came out wrong.
+- **d_cosim bit order and repeated timepoints.** The first net of a d_cosim port vector is the
+  module's top bit, so the first try clocked the controller with its request. XSPICE also writes a
+  timepoint twice where a digital event falls on it; post_mode.py keeps the last solution of each
+  repeated time.
 
 ## Layout
 
