@@ -278,6 +278,22 @@ unless another run is named.
   W = 20 (2.5 IREF) brings it to 1.0341 % (iset1_junction 0.8018 to 0.8013 %, the ISET1 tail's VSD
   at ss_cold 100.58 to 100.60 mV, ISET2's 106.25 to 106.26 mV, IB1's 194.63 to 194.57 mV).
   fo_ratio moves from 7.804, 7.560 and 7.933 to 7.795, 7.546 and 7.923 (tt, ss_cold, ff_hot).
+- **Ratio mismatch of the own diode.** With the idle slices on their own diode, seven eighths of
+  ISET in range H follow MNH against MN1, two separate 8/16 nfets, and no longer the slices alone.
+  In 30 fixed-seed runs of the bias alone at tt (ISET1 ratio at the operating point, 3 sigma) the
+  ratio spread went from 7.80-8.08 (sigma 0.6 %) to 7.53-8.36 (1.75 %); in the filter fo_ratio_mm
+  at tt went from 7.59-8.01 to 7.41-8.18 and at ff_hot from 7.79-8.08 to 7.60-8.26, still inside
+  7.36-8.64; at ss_cold, where the row was already missed, from 5.37-9.82 to 4.79-10.40. Attempts:
+  - MN1 and MNH each as 8/16 units, two in series twice (four times the area): bias alone
+    7.65-8.20, filter 7.39-8.17; the stack carries more than one 8/16 device from the same gate,
+    so fo rose 7.7 % at tt. Dropped.
+  - MPH alone, then MPH and MP0, at nf = 8 instead of 32: 7.69-8.25 and 7.65-8.21, so the pfet
+    diodes are not the cause.
+  - Every feed nfet (MN0 to MN3 and MNH) as the same stacks, so that the mirror ratios stay one:
+    bias alone 7.74-8.15 (sigma 0.87 %), but the ISET1 tail's VSD at ss_cold fell to 100.02 mV and
+    iset2_junction rose to 1.0413 % at ff_hot. Dropped.
+  The single 8/16 copies stay; a matched pair of larger nfets for MN1 and MNH needs the whole
+  feed resized with its headroom at ss_cold.
 
 ## Benches
 

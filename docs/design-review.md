@@ -42,7 +42,7 @@ transfer hands over from the followers to the capacitors (bulk_corner_hz): 231 H
 
 | # | failing case | severity | fix or reason for none | test or run, and state |
 |---|---|---|---|---|
-| R1 | The range change is slow and collapses ISET. | high | The idle slices have their own diode (MPH, fed by a copy of MN1 through a switch in range H), so GATE_ISET never shares charge; an nfet pull-up (MPN) turns them off in range L with nanoamperes at ss_cold. Settle counts from the measured change at ss_cold. | `mode` bench (controller through d_cosim, extracted DDA and TA, every corner): ISET within 1 % in 3.7-6.1 ms after L to H and 2.8-11.2 ms after H to L (rows at 10 and 20 ms), LP settled in 3.7-6.5 and 10.1-16.6 ms, ready 6.6-9.3 ms after LP has settled (row at least 0). `startup` in both ranges: 49.5 ms at ss_cold in range L. Fixed. |
+| R1 | The range change is slow and collapses ISET. | high | The idle slices have their own diode (MPH, fed by a copy of MN1 through a switch in range H), so GATE_ISET never shares charge; an nfet pull-up (MPN) turns them off in range L with nanoamperes at ss_cold. Settle counts from the measured change at ss_cold. | `mode` bench (controller through d_cosim, extracted DDA and TA, every corner): ISET within 1 % in 3.7-6.1 ms after L to H and 2.8-11.2 ms after H to L (rows at 10 and 20 ms), LP settled in 3.7-6.5 and 10.1-16.6 ms, ready 6.6-9.3 ms after LP has settled (row at least 0). `startup` in both ranges: 49.5 ms at ss_cold in range L. Fixed; the own diode widens the ratio's mismatch (fo_ratio_mm 7.41-8.18 at tt and 7.60-8.26 at ff_hot, from 7.59-8.01 and 7.79-8.08), still met there. |
 | R2 | DDA margin would fall under 45 deg on the extracted core. | high | Estimated loads on every internal node, CC 4.1 pF and wider self-cascode tops; then drawn with antiphase nets a track apart. | Rows dda_pm, loop_pm on the extracted core: 52.4-79.5 deg and 48.2-75.0 deg (limit 45), met. Own margin rows (55, 50 deg) met on the schematic with estimates, missed on the extraction at tt (and loop at ff_hot is 51.5). Partly fixed. |
 | R3 | The follower pairs sum in band and set the Q spread; gain falls at +60 mV at ss_cold. | high | Bulk-path mirrors 48/0.15 in fours; the ruling keeps the followers. | Rows dda_gain_p60, dda_gain_m60 at ss_cold: 66.8 and 79.8 dB, met. q_mm_L, q_mm_H at every corner: missed (0.55-0.86 at tt, 0.24-1.31 at ss_cold, 0.60-0.82 at ff_hot). dda_bulk_headroom 33.7 mV at ss_cold against 94: missed. Open. |
 | R4 | Q rests on about 30 % uncontrolled excess phase. | high | TA diode-node units at a quarter of the area, alpha 0.25; ISET2:ISET1 = 0.83 (C2eff/(2 C1eff) = 1.05 measured, the rest is DDA lag). | `ddta` bench, rows ta_phase_L, ta_phase_H (at most 3 deg): 1.7-3.04 deg extracted, range H missed at ss_cold by 0.04 deg. Partly fixed; the TA poles are at about 21 fo, not 100 fo. |
