@@ -6,7 +6,9 @@ module jesquad_model #(
 
   // DDA: single-pole open loop about VCM
   parameter real A0 = 3000.0,            // V/V
-  parameter real FP_DDA_HZ = 3.0,        // open-loop pole
+  parameter real FP_DDA1_HZ = 3.0,       // open-loop poles with each DDA's load
+  parameter real FP_DDA2_HZ = 3.0,
+  parameter real FP_DDA3_HZ = 3.0,
 
   // TA1 and TA2 in ranges L and H
   parameter real GM1_L_S = 2.70e-9,
@@ -45,12 +47,15 @@ module jesquad_model #(
   localparam real STEP_NS = TSTEP_S * 1e9;
 
   // Each DDA closed as a follower settles at (1 + A0) times its open-loop pole.
-  localparam real DDA_DECAY = 1.0 - $exp(-2.0 * PI * FP_DDA_HZ * (1.0 + A0) * TSTEP_S);
+  localparam real DECAY1 = 1.0 - $exp(-2.0 * PI * FP_DDA1_HZ * (1.0 + A0) * TSTEP_S);
+  localparam real DECAY2 = 1.0 - $exp(-2.0 * PI * FP_DDA2_HZ * (1.0 + A0) * TSTEP_S);
+  localparam real DECAY3 = 1.0 - $exp(-2.0 * PI * FP_DDA3_HZ * (1.0 + A0) * TSTEP_S);
 
   real w3, w1, w2;     // DDA outputs: summer, HP, BP
   real vo3, vo5;       // integrating nodes: C1 node, LP
   real i1, i2;         // TA output currents after their internal pole
   real share;          // bias position, 0 in range L, 1 in range H
+  bit  started;        // the bias starts settled in the range of the first step
   real gm1, gm2, vlin1, vlin2, fta1, fta2, g1, g2, tau;
 
   function automatic real between(input real low, input real high, input real position);
@@ -58,10 +63,11 @@ module jesquad_model #(
   endfunction
 
   // Closed-loop step of one DDA: W settles to (VCM + A0 (Y1 - Y2 + Y3)) / (1 + A0).
-  function automatic real dda(input real w, input real y1, input real y2, input real y3);
+  function automatic real dda(input real w, input real y1, input real y2, input real y3,
+                              input real decay);
     real target;
     target = (VCM + A0 * (y1 - y2 + y3)) / (1.0 + A0);
-    dda = w + (target - w) * DDA_DECAY;
+    dda = w + (target - w) * decay;
   endfunction
 
   // Large-signal TA: gm VLIN tanh(vd / VLIN), through one internal pole.
@@ -80,16 +86,18 @@ module jesquad_model #(
     vo5 = VCM;
     i1 = 0.0;
     i2 = 0.0;
-    share = (range === 1'b1) ? 1.0 : 0.0;
+    share = 0.0;
+    started = 1'b0;
   end
 
   always #(STEP_NS) begin
     // BIAS: first-order lag towards the requested range
     tau = (range === 1'b1) ? TAU_LH_S : TAU_HL_S;
-    if (tau > 0.0)
+    if (started && tau > 0.0)
       share = share + (((range === 1'b1) ? 1.0 : 0.0) - share) * (1.0 - $exp(-TSTEP_S / tau));
     else
       share = (range === 1'b1) ? 1.0 : 0.0;
+    started = 1'b1;
 
     gm1 = between(GM1_L_S, GM1_H_S, share);
     gm2 = between(GM2_L_S, GM2_H_S, share);
@@ -101,9 +109,9 @@ module jesquad_model #(
     g2 = between(G2_L_S, G2_H_S, share);
 
     // SUMMING NODES
-    w3 = dda(w3, VCM, vo5, VCM);       // W3 = 2 VCM - LP
-    w2 = dda(w2, vo3, VCM, VCM);       // BP = Vo3
-    w1 = dda(w1, w3, w2, in);          // HP = W3 - BP + IN
+    w3 = dda(w3, VCM, vo5, VCM, DECAY3);  // W3 = 2 VCM - LP
+    w2 = dda(w2, vo3, VCM, VCM, DECAY2);  // BP = Vo3
+    w1 = dda(w1, w3, w2, in, DECAY1);     // HP = W3 - BP + IN
 
     // TRANSCONDUCTORS
     i1 = ta(i1, w1 - VCM, gm1, vlin1, fta1);
