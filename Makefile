@@ -57,7 +57,12 @@ core: netlists layout venv
 	signoff sim $(CONFIG) dda loop --corner $(CORNERS) -j 2 --out build/core_sim || exit 1; \
 	exit $$status
 
-model datasheet:
+# REAL-NUMBER MODEL: fitted and compared with the transistors at every corner
+model: netlists layout venv
+	signoff sim $(CONFIG) model --corner $(CORNERS) -j 2 --out build/model_run
+	$(PYTHON) benches/model_table.py build/model_run
+
+datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 test: netlists layout venv

@@ -14,7 +14,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.path.join(ROOT, "model", "jesquad_model.sv")
 FO_NOMINAL_HZ = {"l": 40.0, "h": 320.0}
 TSTEP_S = 2e-6
-PULSE_V = 0.01
+PULSE_V = 1e-3
 PULSE_STEPS = 25
 RECORD_PERIODS = 30
 TAIL_SHARE = 1e-4
@@ -96,11 +96,17 @@ def fit_tanh(v, i):
     if not gm0 > 0:
         raise ValueError(f"TA slope {gm0:.4g} S at its steepest: the curve is inverted or flat")
     span = (np.max(i) - np.min(i)) / 2
-    guess = (gm0, max(span / gm0, 1e-3), v[centre], (np.max(i) + np.min(i)) / 2)
+    if not span > 0:
+        raise ValueError("the TA curve is flat")
+
+    # Currents of nanoamperes are scaled to one, so that the fit's tolerances apply.
+    guess = (gm0 / span, max(span / gm0, 1e-3), v[centre], (np.max(i) + np.min(i)) / 2 / span)
     try:
-        values, _ = curve_fit(tanh_curve, v, i, p0=guess, maxfev=20000)
+        values, _ = curve_fit(tanh_curve, v, i / span, p0=guess, maxfev=20000)
     except RuntimeError as error:
         raise ValueError(f"tanh fit failed: {error}") from None
+    values[0] *= span
+    values[3] *= span
     gm, vlin, v0, i0 = (float(value) for value in values)
     if not (gm > 0 and vlin > 0):
         raise ValueError(f"tanh fit gave gm {gm:.4g} S and range {vlin:.4g} V")
@@ -108,6 +114,28 @@ def fit_tanh(v, i):
     if residual > 0.1:
         raise ValueError(f"tanh fit misses the curve by {100 * residual:.1f} % of its swing")
     return gm, vlin, v0, i0
+
+
+def fit_bulk_split(u, w, vcm):
+    """Terms n2, n3 of the bulk split N(d) = n2 d^2 + n3 d^3 from a summer's curve.
+
+    The summer holds Y1 = Y3 = VCM and takes u = Y2 - VCM, so its bulk equation reads
+    -(W - VCM) = c0 + k u + N(u - (W - VCM)); N is the error of a bulk whose two inputs differ by d.
+    """
+    u, w = measure.check_axis(u, w, "input")
+    if len(u) < 8:
+        raise ValueError(f"only {len(u)} points on the DDA curve")
+    out = w - vcm
+    d = u - out
+    basis = np.column_stack([np.ones_like(u), u, d ** 2, d ** 3])
+    (c0, k, n2, n3), *_ = np.linalg.lstsq(basis, -out, rcond=None)
+    if not 0.5 < k < 1.5:
+        raise ValueError(f"summer gain {k:.4g}, expected near 1: the curve is inverted or clipped")
+    # At ss_cold the summer's upper end bends harder than a cubic: 1.7 mV at 0.15 V.
+    residual = np.max(np.abs(basis @ (c0, k, n2, n3) + out))
+    if residual > 0.02 * np.max(np.abs(u)):
+        raise ValueError(f"the bulk split misses the DDA curve by {1e3 * residual:.2f} mV")
+    return float(n2), float(n3), float(np.max(np.abs(d)))
 
 
 def pole_from_lag_hz(freq, h, f):
@@ -118,14 +146,19 @@ def pole_from_lag_hz(freq, h, f):
     return f / math.tan(math.radians(lag))
 
 
-def follower_pole_hz(freq, h, a0, f):
-    """Open-loop pole of A0/(1 + A0 + j f/fp), the follower h closed around that amplifier."""
+def follower_pole_hz(freq, h, a0, f, weight=1.0):
+    """Open-loop pole of k A0/(1 + A0 + j f/fp), the follower h closed around that amplifier."""
     freq, h = measure.check_point(freq, h, f)
     inverse = 1 / h
     imaginary = float(np.interp(math.log(f), np.log(freq), inverse.imag))
     if not imaginary > 0:
         raise ValueError(f"follower leads at {f:.4g} Hz: no single pole fits")
-    return f / (a0 * imaginary)
+    return f / (weight * a0 * imaginary)
+
+
+def input_weight(freq, h, a0):
+    """Weight k of a DDA input whose closed-loop gain at 1 Hz is k A0/(1 + A0)."""
+    return measure.magnitude_at(freq, h, 1.0) * (1 + a0) / a0
 
 
 def node_admittance(freq, y, f):
@@ -165,8 +198,8 @@ def block_parameters(folder):
         fit[f"FP_TA1_{upper}_HZ"] = pole_from_lag_hz(freq, gm1, fo)
         fit[f"C2EFF_{upper}_F"], fit[f"G2_{upper}_S"] = node_admittance(
             freq, -excited_lp["i(vsense2)"], fo)
-        followers[3, suffix] = -excited_lp["v(w3)"]
-        followers[1, suffix] = excited_lp["v(hp)"] / excited_lp["v(w3)"]
+        followers["DDA3_Y2", suffix] = -excited_lp["v(w3)"]
+        followers["DDA1_Y1", suffix] = excited_lp["v(hp)"] / excited_lp["v(w3)"]
 
         # C1 NODE EXCITED: DDA2, TA2, the C1 node less TA1's current, the open-loop DDA
         path = os.path.join(folder, f"model_bpc_{suffix}.txt")
@@ -180,14 +213,22 @@ def block_parameters(folder):
         fit[f"FP_TA2_{upper}_HZ"] = pole_from_lag_hz(freq, gm2, fo)
         fit[f"C1EFF_{upper}_F"], fit[f"G1_{upper}_S"] = node_admittance(
             freq, gm1 * excited_bpc["v(hp)"] - excited_bpc["i(vsense1)"], fo)
-        followers[2, suffix] = excited_bpc["v(bp)"]
+        followers["DDA2_Y1", suffix] = excited_bpc["v(bp)"]
+        followers["DDA1_Y2", suffix] = -excited_bpc["v(hp)"] / excited_bpc["v(bp)"]
         loops.append(measure.magnitude_at(freq, excited_bpc["loop"], freq[0]))
 
-    # DDA: gain at the lowest frequency, each follower's pole at fo of range H
-    fit["A0"] = min(loops)
-    for number in (1, 2, 3):
-        fit[f"FP_DDA{number}_HZ"] = follower_pole_hz(freq, followers[number, "h"], fit["A0"],
-                                                     FO_NOMINAL_HZ["h"])
+    # DDA: bulk split, gain at the lowest frequency, each follower's pole at fo of range H
+    path = os.path.join(folder, "model_dda.txt")
+    curve = measure.read_table(path, ("v(y2)", "v(w3)"))
+    sweep = curve[next(iter(curve))]
+    vcm = float(np.mean(curve["v(y2)"] - sweep))
+    fit["DDA_N2"], fit["DDA_N3"], fit["DDA_RANGE_V"] = fit_bulk_split(sweep, curve["v(w3)"], vcm)
+    a0 = fit["A0"] = min(loops)
+    for name in ("DDA1_Y1", "DDA1_Y2", "DDA2_Y1", "DDA3_Y2"):
+        fit[f"K_{name}"] = input_weight(freq, followers[name, "h"], a0)
+    for name in ("DDA1_Y1", "DDA2_Y1", "DDA3_Y2"):
+        fit[f"FP_{name[:4]}_HZ"] = follower_pole_hz(freq, followers[name, "h"], a0,
+                                                    FO_NOMINAL_HZ["h"], fit[f"K_{name}"])
     return fit
 
 
@@ -274,18 +315,19 @@ def write_parameters(folder, fit):
             handle.write(f"{name} = {fit[name]:.9g}\n")
 
 
-def figures():
-    folder, header, netlist, vcm = corner_inputs()
-
-    # BLOCKS, then the fit
-    for deck in ("model_ta", "model_blocks"):
+def fitted_model(folder, header, netlist):
+    """Run the block decks at this corner and return the raw fit and the model's parameters."""
+    for deck in ("model_curves", "model_blocks"):
         run_ngspice(folder, deck, compose_deck(os.path.join(ROOT, "benches", f"{deck}.sp"), header,
                                                netlist))
     fit = block_parameters(folder)
-    model_fit = {name: value for name, value in fit.items() if not name.startswith(("C1EFF_L", "C2EFF_L"))}
-    model_fit["C1EFF_F"] = model_fit.pop("C1EFF_H_F")
-    model_fit["C2EFF_F"] = model_fit.pop("C2EFF_H_F")
-    write_parameters(folder, model_fit)
+    write_parameters(folder, fit)
+    return fit
+
+
+def figures():
+    folder, header, netlist, vcm = corner_inputs()
+    fit = fitted_model(folder, header, netlist)
 
     # TRANSISTOR FILTER
     run_ngspice(folder, "ac", compose_deck(os.path.join(ROOT, "benches", "ac.sp"), header, netlist))
@@ -294,16 +336,19 @@ def figures():
         transistors.update(post_ac.range_figures(os.path.join(folder, f"ac_{suffix}.txt"), suffix))
 
     # MODEL
-    model = model_figures(folder, model_fit, vcm, os.path.join(ROOT, "benches", "model_ac_tb.sv"))
+    model = model_figures(folder, fit, vcm, os.path.join(ROOT, "benches", "model_ac_tb.sv"))
     result = {"fo_err_pct": fo_error_pct(model, transistors)}
     result.update(model)
-    result["c1eff_pf"] = 1e12 * model_fit["C1EFF_F"]
-    result["c2eff_pf"] = 1e12 * model_fit["C2EFF_F"]
+    result["c1eff_pf"] = 1e12 * fit["C1EFF_H_F"]
+    result["c2eff_pf"] = 1e12 * fit["C2EFF_H_F"]
     result["c1eff_l_pf"] = 1e12 * fit["C1EFF_L_F"]
     result["c2eff_l_pf"] = 1e12 * fit["C2EFF_L_F"]
     for suffix in FO_NOMINAL_HZ:
         result[f"tr_fo_{suffix}_hz"] = transistors[f"fo_{suffix}_hz"]
         result[f"tr_q_{suffix}"] = transistors[f"q_{suffix}"]
+    with open(os.path.join(folder, "model_figures.txt"), "w") as handle:
+        for name, value in result.items():
+            handle.write(f"{name} = {value:.9g}\n")
     return result
 
 

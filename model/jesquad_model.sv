@@ -1,36 +1,48 @@
 // Real-number model of the jesquad biquad: three DDA summing nodes, two bias-following TAs, C1eff and C2eff.
 `timescale 1ns/1ps
 module jesquad_model #(
+  // Defaults: the tt fit of `signoff sim signoff/jesquad.toml model --corner tt` on the extracted
+  // DDA and TA (build/sim_model/spec/model/tt/model_params.txt); TAU_LH_S and TAU_HL_S are not fitted.
   parameter real VCM = 0.3,              // V, mid-supply
   parameter real TSTEP_S = 2e-6,         // fixed integration step
 
-  // DDA: single-pole open loop about VCM
-  parameter real A0 = 3000.0,            // V/V
-  parameter real FP_DDA1_HZ = 3.0,       // open-loop poles with each DDA's load
-  parameter real FP_DDA2_HZ = 3.0,
-  parameter real FP_DDA3_HZ = 3.0,
+  // DDA: single-pole open loop about VCM, input weights, bulk split
+  parameter real A0 = 7969.2,            // V/V, at 0.1 Hz
+  parameter real FP_DDA1_HZ = 1.4450,    // open-loop poles with each DDA's load
+  parameter real FP_DDA2_HZ = 1.4438,
+  parameter real FP_DDA3_HZ = 1.4245,
+  parameter real K_DDA1_Y1 = 1.0028,     // W3 into HP
+  parameter real K_DDA1_Y2 = 1.0000,     // BP into HP
+  parameter real K_DDA1_Y3 = 1.0,        // IN into HP, not fitted: it sets no pole
+  parameter real K_DDA2_Y1 = 1.0026,     // C1 node into BP
+  parameter real K_DDA3_Y2 = 0.9997,     // LP into W3
+  parameter real DDA_N2 = 0.0,           // 1/V, error of a bulk whose inputs differ by d: N2 d^2
+  parameter real DDA_N3 = 0.0,           // 1/V^2, and N3 d^3
+  parameter real DDA_RANGE_V = 0.3,      // input difference beyond which N is held
 
   // TA1 and TA2 in ranges L and H
-  parameter real GM1_L_S = 2.70e-9,
-  parameter real GM1_H_S = 21.3e-9,
-  parameter real GM2_L_S = 2.13e-9,
-  parameter real GM2_H_S = 16.8e-9,
-  parameter real VLIN1_L_V = 0.090,      // tanh linear range
-  parameter real VLIN1_H_V = 0.090,
-  parameter real VLIN2_L_V = 0.090,
-  parameter real VLIN2_H_V = 0.090,
-  parameter real FP_TA1_L_HZ = 1.0e3,    // internal pole
-  parameter real FP_TA1_H_HZ = 8.0e3,
-  parameter real FP_TA2_L_HZ = 1.0e3,
-  parameter real FP_TA2_H_HZ = 8.0e3,
+  parameter real GM1_L_S = 2.8488e-9,
+  parameter real GM1_H_S = 22.211e-9,
+  parameter real GM2_L_S = 2.2569e-9,
+  parameter real GM2_H_S = 17.634e-9,
+  parameter real VLIN1_L_V = 0.1599,     // tanh linear range
+  parameter real VLIN1_H_V = 0.1611,
+  parameter real VLIN2_L_V = 0.1597,
+  parameter real VLIN2_H_V = 0.1609,
+  parameter real FP_TA1_L_HZ = 990.0,    // internal pole
+  parameter real FP_TA1_H_HZ = 7247.2,
+  parameter real FP_TA2_L_HZ = 788.6,
+  parameter real FP_TA2_H_HZ = 5795.4,
 
-  // INTEGRATING NODES: TA output, next Y input, wires and load
-  parameter real C1EFF_F = 6.70e-12,
-  parameter real C2EFF_F = 14.02e-12,
-  parameter real G1_L_S = 1.0e-11,
-  parameter real G1_H_S = 8.0e-11,
-  parameter real G2_L_S = 1.0e-11,
-  parameter real G2_H_S = 8.0e-11,
+  // INTEGRATING NODES: C1 or C2, TA output, next Y input, wires and load, at each range's fo
+  parameter real C1EFF_L_F = 6.8434e-12,
+  parameter real C1EFF_H_F = 6.8508e-12,
+  parameter real C2EFF_L_F = 14.210e-12,
+  parameter real C2EFF_H_F = 14.215e-12,
+  parameter real G1_L_S = 3.831e-11,
+  parameter real G1_H_S = 2.280e-10,
+  parameter real G2_L_S = 3.220e-11,
+  parameter real G2_H_S = 3.038e-10,
 
   // BIAS LAG after a range change
   parameter real TAU_LH_S = 1e-4,
@@ -45,6 +57,7 @@ module jesquad_model #(
 
   localparam real PI = 3.14159265358979;
   localparam real STEP_NS = TSTEP_S * 1e9;
+  localparam real CLOSED = A0 / (1.0 + A0);
 
   // Each DDA closed as a follower settles at (1 + A0) times its open-loop pole.
   localparam real DECAY1 = 1.0 - $exp(-2.0 * PI * FP_DDA1_HZ * (1.0 + A0) * TSTEP_S);
@@ -56,17 +69,26 @@ module jesquad_model #(
   real i1, i2;         // TA output currents after their internal pole
   real share;          // bias position, 0 in range L, 1 in range H
   bit  started;        // the bias starts settled in the range of the first step
-  real gm1, gm2, vlin1, vlin2, fta1, fta2, g1, g2, tau;
+  real gm1, gm2, vlin1, vlin2, fta1, fta2, c1, c2, g1, g2, tau;
 
   function automatic real between(input real low, input real high, input real position);
     between = low + (high - low) * position;
   endfunction
 
-  // Closed-loop step of one DDA: W settles to (VCM + A0 (Y1 - Y2 + Y3)) / (1 + A0).
+  // Bulk split: the error of a bulk whose two inputs differ by d, held beyond the fitted range.
+  function automatic real split(input real d);
+    real held;
+    held = (d > DDA_RANGE_V) ? DDA_RANGE_V : ((d < -DDA_RANGE_V) ? -DDA_RANGE_V : d);
+    split = DDA_N2 * held * held + DDA_N3 * held * held * held;
+  endfunction
+
+  // Closed-loop step of one DDA, its output W also its FB. Bulk 1 sums Y1 and Y3, bulk 2 sums Y2 and
+  // FB; W settles to VCM + A0 / (1 + A0) (k1 y1 - k2 y2 + k3 y3 + N(Y1 - Y3) - N(Y2 - W)) about VCM.
   function automatic real dda(input real w, input real y1, input real y2, input real y3,
-                              input real decay);
+                              input real k1, input real k2, input real k3, input real decay);
     real target;
-    target = (VCM + A0 * (y1 - y2 + y3)) / (1.0 + A0);
+    target = VCM + CLOSED * (k1 * (y1 - VCM) - k2 * (y2 - VCM) + k3 * (y3 - VCM)
+                             + split(y1 - y3) - split(y2 - w));
     dda = w + (target - w) * decay;
   endfunction
 
@@ -105,21 +127,23 @@ module jesquad_model #(
     vlin2 = between(VLIN2_L_V, VLIN2_H_V, share);
     fta1 = between(FP_TA1_L_HZ, FP_TA1_H_HZ, share);
     fta2 = between(FP_TA2_L_HZ, FP_TA2_H_HZ, share);
+    c1 = between(C1EFF_L_F, C1EFF_H_F, share);
+    c2 = between(C2EFF_L_F, C2EFF_H_F, share);
     g1 = between(G1_L_S, G1_H_S, share);
     g2 = between(G2_L_S, G2_H_S, share);
 
     // SUMMING NODES
-    w3 = dda(w3, VCM, vo5, VCM, DECAY3);  // W3 = 2 VCM - LP
-    w2 = dda(w2, vo3, VCM, VCM, DECAY2);  // BP = Vo3
-    w1 = dda(w1, w3, w2, in, DECAY1);     // HP = W3 - BP + IN
+    w3 = dda(w3, VCM, vo5, VCM, 1.0, K_DDA3_Y2, 1.0, DECAY3);              // W3 = 2 VCM - LP
+    w2 = dda(w2, vo3, VCM, VCM, K_DDA2_Y1, 1.0, 1.0, DECAY2);              // BP = Vo3
+    w1 = dda(w1, w3, w2, in, K_DDA1_Y1, K_DDA1_Y2, K_DDA1_Y3, DECAY1);     // HP = W3 - BP + IN
 
     // TRANSCONDUCTORS
     i1 = ta(i1, w1 - VCM, gm1, vlin1, fta1);
     i2 = ta(i2, w2 - VCM, gm2, vlin2, fta2);
 
     // INTEGRATORS: C dV/dt = i - g (V - VCM)
-    vo3 = vo3 + TSTEP_S / C1EFF_F * (i1 - g1 * (vo3 - VCM));
-    vo5 = vo5 + TSTEP_S / C2EFF_F * (i2 - g2 * (vo5 - VCM));
+    vo3 = vo3 + TSTEP_S / c1 * (i1 - g1 * (vo3 - VCM));
+    vo5 = vo5 + TSTEP_S / c2 * (i2 - g2 * (vo5 - VCM));
   end
 
   assign lp = vo5;
