@@ -2,47 +2,48 @@
 `timescale 1ns/1ps
 module jesquad_model #(
   // Defaults: the tt fit of `signoff sim signoff/jesquad.toml model --corner tt` on the extracted
-  // DDA and TA (build/sim_model/spec/model/tt/model_params.txt); TAU_LH_S and TAU_HL_S are not fitted.
+  // DDA and TA and the bias schematic (model_params.txt of that run); TAU_LH_S and TAU_HL_S are not
+  // fitted, and K_DDA1_Y3 stays 1.
   parameter real VCM = 0.3,              // V, mid-supply
   parameter real TSTEP_S = 2e-6,         // fixed integration step
 
   // DDA: single-pole open loop about VCM, input weights, bulk split
   parameter real A0 = 7969.2,            // V/V, at 0.1 Hz
-  parameter real FP_DDA1_HZ = 1.4450,    // open-loop poles with each DDA's load
-  parameter real FP_DDA2_HZ = 1.4438,
-  parameter real FP_DDA3_HZ = 1.4245,
-  parameter real K_DDA1_Y1 = 1.0028,     // W3 into HP
-  parameter real K_DDA1_Y2 = 1.0000,     // BP into HP
+  parameter real FP_DDA1_HZ = 1.4409,    // open-loop poles with each DDA's load
+  parameter real FP_DDA2_HZ = 1.4400,
+  parameter real FP_DDA3_HZ = 1.4249,
+  parameter real K_DDA1_Y1 = 1.0029,     // W3 into HP
+  parameter real K_DDA1_Y2 = 1.0,        // BP into HP
   parameter real K_DDA1_Y3 = 1.0,        // IN into HP, not fitted: it sets no pole
   parameter real K_DDA2_Y1 = 1.0026,     // C1 node into BP
-  parameter real K_DDA3_Y2 = 0.9997,     // LP into W3
-  parameter real DDA_N2 = 0.0,           // 1/V, error of a bulk whose inputs differ by d: N2 d^2
-  parameter real DDA_N3 = 0.0,           // 1/V^2, and N3 d^3
-  parameter real DDA_RANGE_V = 0.3,      // input difference beyond which N is held
+  parameter real K_DDA3_Y2 = 0.99974,    // LP into W3
+  parameter real DDA_N2 = 0.10278,       // 1/V, error of a bulk whose inputs differ by d: N2 d^2
+  parameter real DDA_N3 = -0.022625,     // 1/V^2, and N3 d^3
+  parameter real DDA_RANGE_V = 0.30953,  // input difference beyond which N is held
 
   // TA1 and TA2 in ranges L and H
-  parameter real GM1_L_S = 2.8488e-9,
-  parameter real GM1_H_S = 22.211e-9,
-  parameter real GM2_L_S = 2.2569e-9,
-  parameter real GM2_H_S = 17.634e-9,
-  parameter real VLIN1_L_V = 0.1599,     // tanh linear range
-  parameter real VLIN1_H_V = 0.1611,
-  parameter real VLIN2_L_V = 0.1597,
-  parameter real VLIN2_H_V = 0.1609,
-  parameter real FP_TA1_L_HZ = 990.0,    // internal pole
+  parameter real GM1_L_S = 2.8488e-09,
+  parameter real GM1_H_S = 2.2211e-08,
+  parameter real GM2_L_S = 2.2569e-09,
+  parameter real GM2_H_S = 1.7634e-08,
+  parameter real VLIN1_L_V = 0.15823,    // tanh linear range
+  parameter real VLIN1_H_V = 0.15921,
+  parameter real VLIN2_L_V = 0.15803,
+  parameter real VLIN2_H_V = 0.15903,
+  parameter real FP_TA1_L_HZ = 990.05,   // internal pole
   parameter real FP_TA1_H_HZ = 7247.2,
-  parameter real FP_TA2_L_HZ = 788.6,
+  parameter real FP_TA2_L_HZ = 788.62,
   parameter real FP_TA2_H_HZ = 5795.4,
 
   // INTEGRATING NODES: C1 or C2, TA output, next Y input, wires and load, at each range's fo
   parameter real C1EFF_L_F = 6.8434e-12,
   parameter real C1EFF_H_F = 6.8508e-12,
-  parameter real C2EFF_L_F = 14.210e-12,
-  parameter real C2EFF_H_F = 14.215e-12,
-  parameter real G1_L_S = 3.831e-11,
-  parameter real G1_H_S = 2.280e-10,
-  parameter real G2_L_S = 3.220e-11,
-  parameter real G2_H_S = 3.038e-10,
+  parameter real C2EFF_L_F = 1.421e-11,
+  parameter real C2EFF_H_F = 1.4215e-11,
+  parameter real G1_L_S = 3.8308e-11,
+  parameter real G1_H_S = 2.28e-10,
+  parameter real G2_L_S = 3.2199e-11,
+  parameter real G2_H_S = 3.0378e-10,
 
   // BIAS LAG after a range change
   parameter real TAU_LH_S = 1e-4,
