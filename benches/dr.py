@@ -1,6 +1,5 @@
 import math
 import os
-import sys
 
 import numpy as np
 
@@ -10,7 +9,7 @@ import post_noise
 
 FREQ_HZ = 20.0
 THD_LIMIT_PCT = 1.0
-AMPLITUDES_V = np.geomspace(0.01, 0.2, 14)
+AMPLITUDES_V = np.geomspace(0.01, 0.29, 17)
 SETTLE_PERIODS = 2
 RECORD_PERIODS = 3
 THD_PERIODS = 2
@@ -76,7 +75,7 @@ def write_thd_table(path, rows):
 def figures():
     folder, header, netlist, vcm = model_fit.corner_inputs()
     print("dr: THD from the real-number model fitted to this corner's transistor blocks; "
-          "noise from this corner's transistor .noise", file=sys.stderr)
+          "noise from this corner's transistor .noise", flush=True)
 
     # NOISE on transistors
     model_fit.run_ngspice(folder, "noise", model_fit.compose_deck(

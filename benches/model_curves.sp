@@ -1,4 +1,4 @@
-* jesquad model curves: TA1 and TA2 in both ranges with outputs held at mid-supply, and the summer DDA
+* jesquad model curves: TA1 and TA2 in both ranges, TA2's output compliance, and the summer DDA
 .include design/jesquad_ddta.spice
 
 .param rng=0
@@ -31,7 +31,7 @@ dc vd -0.2 0.2 0.02
 let ta1 = i(vo1)
 let ta2 = i(vo2)
 wrdata model_ta_l.txt ta1 ta2
-dc vy2 -0.15 0.15 0.015
+dc vy2 -0.26 0.26 0.02
 wrdata model_dda.txt v(y2) v(w3)
 alterparam rng=1
 reset
@@ -39,5 +39,15 @@ dc vd -0.2 0.2 0.02
 let ta1 = i(vo1)
 let ta2 = i(vo2)
 wrdata model_ta_h.txt ta1 ta2
+
+* TA2 OUTPUT COMPLIANCE: fully steered each way, its output swept from rail to rail
+alter vd dc = 0.1
+dc vo2 -0.28 0.28 0.04
+let source = i(vo2)
+wrdata model_source.txt source
+alter vd dc = -0.1
+dc vo2 -0.28 0.28 0.04
+let sink = -i(vo2)
+wrdata model_sink.txt sink
 .endc
 .end

@@ -116,26 +116,58 @@ def fit_tanh(v, i):
     return gm, vlin, v0, i0
 
 
+SPLIT_ORDERS = (2, 3, 4, 5)
+
+
 def fit_bulk_split(u, w, vcm):
-    """Terms n2, n3 of the bulk split N(d) = n2 d^2 + n3 d^3 from a summer's curve.
+    """Terms of the bulk split N(d) = n2 d^2 + n3 d^3 + n4 d^4 + n5 d^5 from a summer's curve.
 
     The summer holds Y1 = Y3 = VCM and takes u = Y2 - VCM, so its bulk equation reads
-    -(W - VCM) = c0 + k u + N(u - (W - VCM)); N is the error of a bulk whose two inputs differ by d.
+    -(W - VCM) = c0 + k u + N(u - (W - VCM)); N is the error of a bulk whose two inputs differ by d,
+    and its upper orders carry the bend where W nears a rail. Returns the terms and the largest d.
     """
     u, w = measure.check_axis(u, w, "input")
-    if len(u) < 8:
+    if len(u) < 12:
         raise ValueError(f"only {len(u)} points on the DDA curve")
     out = w - vcm
     d = u - out
-    basis = np.column_stack([np.ones_like(u), u, d ** 2, d ** 3])
-    (c0, k, n2, n3), *_ = np.linalg.lstsq(basis, -out, rcond=None)
+    basis = np.column_stack([np.ones_like(u), u] + [d ** order for order in SPLIT_ORDERS])
+    solution, *_ = np.linalg.lstsq(basis, -out, rcond=None)
+    k = solution[1]
     if not 0.5 < k < 1.5:
         raise ValueError(f"summer gain {k:.4g}, expected near 1: the curve is inverted or clipped")
-    # At ss_cold the summer's upper end bends harder than a cubic: 1.7 mV at 0.15 V.
-    residual = np.max(np.abs(basis @ (c0, k, n2, n3) + out))
-    if residual > 0.02 * np.max(np.abs(u)):
+    residual = np.max(np.abs(basis @ solution + out))
+    if residual > 0.01 * np.max(np.abs(u)):
         raise ValueError(f"the bulk split misses the DDA curve by {1e3 * residual:.2f} mV")
-    return float(n2), float(n3), float(np.max(np.abs(d)))
+    return [float(term) for term in solution[2:]], float(np.max(np.abs(d)))
+
+
+def fit_compliance(headroom, current, middle):
+    """Scale S of a TA output current that falls as 1 - exp(-headroom / S) towards a rail.
+
+    Currents are taken against the one at mid-supply (headroom middle), on the rail's side of it;
+    points within 2 % of that carry no information and are left out.
+    """
+    headroom, current = measure.check_axis(headroom, current, "headroom")
+    if not headroom[0] > 0 or not headroom[0] < middle <= headroom[-1]:
+        raise ValueError(f"headroom {headroom[0]:.3g}-{headroom[-1]:.3g} V does not reach "
+                         f"from the rail past {middle:.3g} V")
+    reference = float(np.interp(middle, headroom, current))
+    if not reference > 0:
+        raise ValueError(f"TA output current {reference:.3g} A at mid-supply: wrong sign")
+    side = headroom < middle
+    share = current[side] / reference
+    near = (share < 0.98) & (share > 0)
+    if np.count_nonzero(near) < 2:
+        raise ValueError("fewer than two points where the TA output current falls")
+    level = headroom[side][near]
+
+    # The current at mid-supply has itself fallen by exp(-middle / S): a few rounds take it out.
+    scale = middle
+    for _ in range(5):
+        decay = -np.log(1 - np.minimum(share[near] * (1 - math.exp(-middle / scale)), 1 - 1e-12))
+        scale = float(np.sum(level ** 2) / np.sum(level * decay))
+    return scale
 
 
 def pole_from_lag_hz(freq, h, f):
@@ -222,7 +254,18 @@ def block_parameters(folder):
     curve = measure.read_table(path, ("v(y2)", "v(w3)"))
     sweep = curve[next(iter(curve))]
     vcm = float(np.mean(curve["v(y2)"] - sweep))
-    fit["DDA_N2"], fit["DDA_N3"], fit["DDA_RANGE_V"] = fit_bulk_split(sweep, curve["v(w3)"], vcm)
+    terms, fit["DDA_RANGE_V"] = fit_bulk_split(sweep, curve["v(w3)"], vcm)
+    for order, term in zip(SPLIT_ORDERS, terms):
+        fit[f"DDA_N{order}"] = term
+    # TA OUTPUT COMPLIANCE: headroom to VDD when sourcing, to ground when sinking
+    for name, key, column in (("model_source.txt", "S_HI_V", "source"), ("model_sink.txt", "S_LO_V", "sink")):
+        path = os.path.join(folder, name)
+        table = measure.read_table(path, (column,))
+        level = vcm + table[next(iter(table))]
+        headroom = 2 * vcm - level if column == "source" else level
+        order = np.argsort(headroom)
+        fit[f"TA_{key}"] = fit_compliance(headroom[order], table[column][order], vcm)
+
     a0 = fit["A0"] = min(loops)
     for name in ("DDA1_Y1", "DDA1_Y2", "DDA2_Y1", "DDA3_Y2"):
         fit[f"K_{name}"] = input_weight(freq, followers[name, "h"], a0)

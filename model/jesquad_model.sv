@@ -18,7 +18,9 @@ module jesquad_model #(
   parameter real K_DDA2_Y1 = 1.0026,     // C1 node into BP
   parameter real K_DDA3_Y2 = 0.99974,    // LP into W3
   parameter real DDA_N2 = 0.10278,       // 1/V, error of a bulk whose inputs differ by d: N2 d^2
-  parameter real DDA_N3 = -0.022625,     // 1/V^2, and N3 d^3
+  parameter real DDA_N3 = -0.022625,     // 1/V^2, N3 d^3
+  parameter real DDA_N4 = 0.0,           // 1/V^3, N4 d^4 and N5 d^5, the bend near a rail
+  parameter real DDA_N5 = 0.0,           // 1/V^4
   parameter real DDA_RANGE_V = 0.30953,  // input difference beyond which N is held
 
   // TA1 and TA2 in ranges L and H
@@ -34,6 +36,8 @@ module jesquad_model #(
   parameter real FP_TA1_H_HZ = 7247.2,
   parameter real FP_TA2_L_HZ = 788.62,
   parameter real FP_TA2_H_HZ = 5795.4,
+  parameter real TA_S_HI_V = 0.045,      // output compliance: 1 - exp(-(VDD - vo) / S) sourcing,
+  parameter real TA_S_LO_V = 0.035,      // 1 - exp(-vo / S) sinking, with VDD = 2 VCM
 
   // INTEGRATING NODES: C1 or C2, TA output, next Y input, wires and load, at each range's fo
   parameter real C1EFF_L_F = 6.8434e-12,
@@ -80,24 +84,28 @@ module jesquad_model #(
   function automatic real split(input real d);
     real held;
     held = (d > DDA_RANGE_V) ? DDA_RANGE_V : ((d < -DDA_RANGE_V) ? -DDA_RANGE_V : d);
-    split = DDA_N2 * held * held + DDA_N3 * held * held * held;
+    split = held * held * (DDA_N2 + held * (DDA_N3 + held * (DDA_N4 + held * DDA_N5)));
   endfunction
 
-  // Closed-loop step of one DDA, its output W also its FB. Bulk 1 sums Y1 and Y3, bulk 2 sums Y2 and
+  // Closed-loop step of one DDA, its output W also its FB and held inside the rails. Bulk 1 sums Y1 and Y3, bulk 2 sums Y2 and
   // FB; W settles to VCM + A0 / (1 + A0) (k1 y1 - k2 y2 + k3 y3 + N(Y1 - Y3) - N(Y2 - W)) about VCM.
   function automatic real dda(input real w, input real y1, input real y2, input real y3,
                               input real k1, input real k2, input real k3, input real decay);
     real target;
     target = VCM + CLOSED * (k1 * (y1 - VCM) - k2 * (y2 - VCM) + k3 * (y3 - VCM)
                              + split(y1 - y3) - split(y2 - w));
+    target = (target > 2.0 * VCM) ? 2.0 * VCM : ((target < 0.0) ? 0.0 : target);
     dda = w + (target - w) * decay;
   endfunction
 
-  // Large-signal TA: gm VLIN tanh(vd / VLIN), through one internal pole.
-  function automatic real ta(input real i, input real vd, input real gm, input real vlin,
-                             input real fp);
-    real target;
+  // Large-signal TA: gm VLIN tanh(vd / VLIN) into an output at vo, through one internal pole.
+  function automatic real ta(input real i, input real vd, input real vo, input real gm,
+                             input real vlin, input real fp);
+    real target, headroom;
     target = gm * vlin * $tanh(vd / vlin);
+    headroom = (target > 0.0) ? 2.0 * VCM - vo : vo;
+    headroom = (headroom > 0.0) ? headroom : 0.0;
+    target = target * (1.0 - $exp(-headroom / ((target > 0.0) ? TA_S_HI_V : TA_S_LO_V)));
     ta = i + (target - i) * (1.0 - $exp(-2.0 * PI * fp * TSTEP_S));
   endfunction
 
@@ -139,8 +147,8 @@ module jesquad_model #(
     w1 = dda(w1, w3, w2, in, K_DDA1_Y1, K_DDA1_Y2, K_DDA1_Y3, DECAY1);     // HP = W3 - BP + IN
 
     // TRANSCONDUCTORS
-    i1 = ta(i1, w1 - VCM, gm1, vlin1, fta1);
-    i2 = ta(i2, w2 - VCM, gm2, vlin2, fta2);
+    i1 = ta(i1, w1 - VCM, vo3, gm1, vlin1, fta1);
+    i2 = ta(i2, w2 - VCM, vo5, gm2, vlin2, fta2);
 
     // INTEGRATORS: C dV/dt = i - g (V - VCM)
     vo3 = vo3 + TSTEP_S / c1 * (i1 - g1 * (vo3 - VCM));

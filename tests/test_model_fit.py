@@ -19,11 +19,11 @@ FREQ = np.logspace(-1, 4, 101)
 
 # HELPERS
 
-def summer_curve(u, weight, n2, n3, offset=1e-3):
+def summer_curve(u, weight, n2, n3, n4=0.0, n5=0.0, offset=1e-3):
     """W - VCM of a summer whose bulk equation is -(W - VCM) = offset + weight u + N(u - (W - VCM))."""
     def balance(out, level):
         d = level - out
-        return out + offset + weight * level + n2 * d ** 2 + n3 * d ** 3
+        return out + offset + weight * level + n2 * d ** 2 + n3 * d ** 3 + n4 * d ** 4 + n5 * d ** 5
 
     return np.array([brentq(balance, -weight * level - 0.05, -weight * level + 0.05, args=(level,))
                      for level in np.atleast_1d(u)])
@@ -34,13 +34,18 @@ WEIGHTS = {"DDA1_Y1": 1.03, "DDA1_Y2": 0.99, "DDA2_Y1": 1.02, "DDA3_Y2": 0.98}
 
 def synthetic_blocks(folder, gm=(2.2e-8, 1.7e-8), c=(6.8e-12, 14.2e-12), g=(2e-10, 3e-10),
                      ta_poles=(7e3, 6e3), a0=8000.0, dda_poles=(1.4, 1.5, 1.6), vlin=(0.16, 0.12),
-                     curve=(0.5, -0.5)):
+                     curve=(0.5, -0.5), compliance=(0.045, 0.035)):
     """Block records of a filter with known parts, as the model bench writes them, in both ranges."""
     s = 2j * math.pi * FREQ
     sweep = np.linspace(-0.2, 0.2, 41)
     write_table(folder / "model_dda.txt", {
         "v-sweep": 0.75 * sweep, "v(y2)": 0.3 + 0.75 * sweep,
         "v(w3)": 0.3 + summer_curve(0.75 * sweep, 0.99, *curve)})
+    level = np.linspace(-0.28, 0.28, 15)
+    write_table(folder / "model_source.txt", {
+        "v-sweep": level, "source": 1.6e-9 * (1 - np.exp(-(0.3 - level) / compliance[0]))})
+    write_table(folder / "model_sink.txt", {
+        "v-sweep": level, "sink": 1.7e-9 * (1 - np.exp(-(0.3 + level) / compliance[1]))})
     for suffix, scale in (("l", 0.125), ("h", 1.0)):
         gm1 = scale * gm[0] / (1 + 1j * FREQ / (scale * ta_poles[0]))
         gm2 = scale * gm[1] / (1 + 1j * FREQ / (scale * ta_poles[1]))
@@ -68,7 +73,8 @@ def synthetic_blocks(folder, gm=(2.2e-8, 1.7e-8), c=(6.8e-12, 14.2e-12), g=(2e-1
 
 def ideal_fit(gm1, gm2, c1, c2):
     """Model parameters of an ideal filter: fast DDAs and TAs, no output conductance."""
-    fit = {"A0": 1e5, "DDA_N2": 0.0, "DDA_N3": 0.0}
+    fit = {"A0": 1e5, "DDA_N2": 0.0, "DDA_N3": 0.0, "DDA_N4": 0.0, "DDA_N5": 0.0,
+           "TA_S_HI_V": 1e-3, "TA_S_LO_V": 1e-3}
     for number in (1, 2, 3):
         fit[f"FP_DDA{number}_HZ"] = 20.0
     for name in WEIGHTS:
@@ -109,14 +115,26 @@ def test_tanh_fit_refuses_inverted_or_short_curves():
 
 def test_bulk_split_terms_and_refusals():
     u = np.linspace(-0.15, 0.15, 31)
-    n2, n3, extent = model_fit.fit_bulk_split(u, 0.3 + summer_curve(u, 1.01, -0.2, 0.5), 0.3)
-    assert n2 == pytest.approx(-0.2, rel=1e-6)
-    assert n3 == pytest.approx(0.5, rel=1e-6)
+    terms, extent = model_fit.fit_bulk_split(u, 0.3 + summer_curve(u, 1.01, -0.2, 0.5, 0.4, -0.6), 0.3)
+    assert terms == [pytest.approx(value, rel=1e-5) for value in (-0.2, 0.5, 0.4, -0.6)]
     assert 0.25 < extent < 0.35
     with pytest.raises(ValueError, match="inverted"):
         model_fit.fit_bulk_split(u, 0.3 + u, 0.3)
     with pytest.raises(ValueError, match="misses"):
         model_fit.fit_bulk_split(u, 0.3 - np.clip(u, -0.1, 0.1), 0.3)
+
+
+def test_compliance_scale_and_refusals():
+    headroom = np.linspace(0.02, 0.58, 15)
+    current = 1.6e-9 * (1 - np.exp(-headroom / 0.04))
+    assert model_fit.fit_compliance(headroom, current, 0.3) == pytest.approx(0.04, rel=1e-4)
+    assert model_fit.fit_compliance(headroom, 2 * current, 0.3) == pytest.approx(0.04, rel=1e-4)
+    with pytest.raises(ValueError, match="wrong sign"):
+        model_fit.fit_compliance(headroom, -current, 0.3)
+    with pytest.raises(ValueError, match="fewer than two"):
+        model_fit.fit_compliance(headroom, np.full_like(headroom, 1e-9), 0.3)
+    with pytest.raises(ValueError, match="reach"):
+        model_fit.fit_compliance(headroom[:5], current[:5], 0.3)
 
 
 def test_pole_from_lag():
@@ -168,6 +186,9 @@ def test_block_parameters_recover_the_parts(tmp_path):
         assert fit[f"K_{name}"] == pytest.approx(weight, rel=1e-4)
     assert fit["DDA_N2"] == pytest.approx(0.5, rel=1e-3)
     assert fit["DDA_N3"] == pytest.approx(-0.5, rel=1e-3)
+    assert abs(fit["DDA_N4"]) < 1e-3 and abs(fit["DDA_N5"]) < 1e-3
+    assert fit["TA_S_HI_V"] == pytest.approx(0.045, rel=1e-3)
+    assert fit["TA_S_LO_V"] == pytest.approx(0.035, rel=1e-3)
     assert 0.25 < fit["DDA_RANGE_V"] < 0.35
 
 

@@ -157,7 +157,9 @@ Each make target sets up what it needs: the xschem netlists, the layout under `b
 the Python packages in `build/venv`. `make typ RANGE=H` runs range H. `make corners` runs every row at
 every corner and in the fixed-seed mismatch run and prints one table, row by corner. `make core` draws
 the DDA and TA in Magic, runs `signoff run signoff/ddta_core.toml` and then the amplifier benches on
-the extraction at the three corners. `make model` and `make datasheet` are not built yet.
+the extraction at the three corners. `make model` fits the real-number model
+(`model/jesquad_model.sv`) from the DDA, TA and bias at each of the three corners, runs it in Icarus
+and prints its fo and Q beside the transistor filter's. `make datasheet` is not built yet.
 
 ## Pins
 
@@ -178,7 +180,7 @@ IREF0 = 5.1 nA sets fo_H at 311 Hz at typical (benches/reference.spice); a highe
 ## Tools
 
 The project needs the machine's EDA tools: ngspice 45, xschem and Magic with sky130A under PDK_ROOT,
-Netgen and KLayout (used by `signoff` for LVS and DRC), Python 3 with numpy, scipy and pytest (installed
+Netgen and KLayout (used by `signoff` for LVS and DRC), Icarus Verilog 13 (the model), Python 3 with numpy, scipy and pytest (installed
 into `build/venv` by the Makefile), and `signoff`, the sign-off command, which judges every row of the
 specification from the project's benches. Only a last line of SIGNOFF PASS from `signoff run` is
 signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
@@ -192,4 +194,5 @@ signed off; SIGNOFF OPEN means that everything that failed is on the pending lis
 | benches/ | ngspice decks and their Python measurements |
 | signoff/ | configurations (the filter, kind models; the drawn core, kind analog), locked limits, pending list |
 | tests/ | unit tests of the measurements, their inputs (cases/) and planted faults (faults/) |
+| model/ | SystemVerilog real-number model of the filter |
 | docs/ | design notes, design review, layout plot and its script |

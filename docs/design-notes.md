@@ -258,6 +258,41 @@ unless another run is named.
 - **IB over corners.** IB/IREF runs from 1.68 (ss_cold) to 2.13 (ff_hot) because the IB diode and
   its outputs sit at different VSD. Partly mended with L = 0.35.
 
+## Model
+
+The real-number model (`model/jesquad_model.sv`) is fitted by the `model` bench at each corner from
+the blocks of that corner: TA curves and the summer's curve from DC sweeps, and each DDA follower,
+each TA's transconductance and both integrating nodes from AC runs of the filter's own connection
+with BPC and LP held by sources. Figures below are from `signoff sim signoff/jesquad.toml model` on
+the extracted DDA and TA with the bias schematic.
+
+- **fo_H 7.5 % low at tt.** The model read fo_H = 287 Hz against 311 Hz on transistors, while the
+  fitted parameters put into the same equations by hand gave 309 Hz. The model's bias lag started in
+  range L, because its initial block ran before the testbench set RANGE, so the 50 us pulse on IN
+  met the range-L transconductance. Fix: the bias starts settled in the range of the first step;
+  310.45 Hz against 310.64 Hz.
+- **fo_L 4.5 % low at ss_cold.** The model read 33.4 Hz against 35.0 Hz (fo_H 256 against 265 Hz),
+  the row's limit being 5 %. The measured block responses composed into the filter's equations gave
+  34.9 and 267 Hz, so the single-pole fit was at fault, not the block split. Swapping one fitted
+  block at a time for its measured response named the cause: each DDA follower's gain at ss_cold is
+  1.044 (W3 into HP) and 1.034 (C1 node into BP), not 1, because the follower pairs weigh the inputs
+  on each bulk unequally there, and C1eff is 7.77 pF at fo_L against 7.93 pF at fo_H. Fix: a weight
+  on each DDA input that the filter's poles depend on, and C1eff, C2eff at each range's fo. The
+  worst error over the corners is now 0.48 % (ff_hot), 0.31 % at ss_cold and 0.30 % at tt.
+- **A bench of 14 minutes a corner.** The first block deck swept the TA inputs with the whole filter
+  connected and its nodes held; every point of every DC sweep needed gmin stepping. Fix: the TA and
+  summer curves run in a small deck of their own, the AC runs excite two nodes instead of three (LP
+  excited gives TA1's transconductance as well), and the sweeps have 21 points. A corner now takes
+  3 min 39 s at ff_hot with the machine otherwise idle (1.5 min of DC curves, 1.3 min of block AC,
+  0.6 min of the filter's AC, 16 s of model), and up to 5 minutes under load, against an aim of 4.
+- **One output curve for every DDA was the wrong form.** The summer's DC curve has a second-order
+  term of about 0.9 /V when written as an output curve at tt, which as a curve on every DDA output
+  would give about 2 % of second harmonic at 40 mV. The term comes from the bulk follower pair whose
+  two inputs differ (LP and W3 on the summer's second bulk), and in the filter DDA1's first bulk
+  carries W3 and IN in the opposite phase, so the two cancel. The model therefore puts the error on
+  each bulk as a function of the difference of its two inputs, N(d) = N2 d^2 + N3 d^3 (N2 = 0.10 /V
+  at tt), fitted from the same curve.
+
 ## Benches
 
 - **Loop gain inside the filter.** Opened inside the filter, each DDA's return ratio is below 1 at
