@@ -1,9 +1,8 @@
 // Real-number model of the jesquad biquad: three DDA summing nodes, two bias-following TAs, C1eff and C2eff.
 `timescale 1ns/1ps
 module jesquad_model #(
-  // Defaults: the tt fit of `signoff sim signoff/jesquad.toml model --corner tt` on the extracted
-  // DDA and TA and the bias schematic (model_params.txt of that run); TAU_LH_S and TAU_HL_S are not
-  // fitted, and K_DDA1_Y3 stays 1.
+  // Defaults: the tt fit of `make model` on the extracted DDA and TA and the bias schematic
+  // (build/model_run/spec/model/tt/model_params.txt); TAU_LH_S, TAU_HL_S and K_DDA1_Y3 are not fitted.
   parameter real VCM = 0.3,              // V, mid-supply
   parameter real TSTEP_S = 2e-6,         // fixed integration step
 
@@ -17,11 +16,11 @@ module jesquad_model #(
   parameter real K_DDA1_Y3 = 1.0,        // IN into HP, not fitted: it sets no pole
   parameter real K_DDA2_Y1 = 1.0026,     // C1 node into BP
   parameter real K_DDA3_Y2 = 0.99974,    // LP into W3
-  parameter real DDA_N2 = 0.10278,       // 1/V, error of a bulk whose inputs differ by d: N2 d^2
-  parameter real DDA_N3 = -0.022625,     // 1/V^2, N3 d^3
-  parameter real DDA_N4 = 0.0,           // 1/V^3, N4 d^4 and N5 d^5, the bend near a rail
-  parameter real DDA_N5 = 0.0,           // 1/V^4
-  parameter real DDA_RANGE_V = 0.30953,  // input difference beyond which N is held
+  parameter real DDA_N2 = 0.17886,       // 1/V, error of a bulk whose inputs differ by d: N2 d^2
+  parameter real DDA_N3 = -0.019711,     // 1/V^2, N3 d^3
+  parameter real DDA_N4 = -0.74293,      // 1/V^3, N4 d^4 and N5 d^5, the bend near a rail
+  parameter real DDA_N5 = 0.080214,      // 1/V^4
+  parameter real DDA_RANGE_V = 0.53055,  // input difference beyond which N is held
 
   // TA1 and TA2 in ranges L and H
   parameter real GM1_L_S = 2.8488e-09,
@@ -36,8 +35,8 @@ module jesquad_model #(
   parameter real FP_TA1_H_HZ = 7247.2,
   parameter real FP_TA2_L_HZ = 788.62,
   parameter real FP_TA2_H_HZ = 5795.4,
-  parameter real TA_S_HI_V = 0.045,      // output compliance: 1 - exp(-(VDD - vo) / S) sourcing,
-  parameter real TA_S_LO_V = 0.035,      // 1 - exp(-vo / S) sinking, with VDD = 2 VCM
+  parameter real TA_S_HI_V = 0.045778,   // output compliance: 1 - exp(-(VDD - vo) / S) sourcing,
+  parameter real TA_S_LO_V = 0.035341,   // 1 - exp(-vo / S) sinking, with VDD = 2 VCM
 
   // INTEGRATING NODES: C1 or C2, TA output, next Y input, wires and load, at each range's fo
   parameter real C1EFF_L_F = 6.8434e-12,

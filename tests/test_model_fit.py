@@ -118,8 +118,15 @@ def test_bulk_split_terms_and_refusals():
     terms, extent = model_fit.fit_bulk_split(u, 0.3 + summer_curve(u, 1.01, -0.2, 0.5, 0.4, -0.6), 0.3)
     assert terms == [pytest.approx(value, rel=1e-5) for value in (-0.2, 0.5, 0.4, -0.6)]
     assert 0.25 < extent < 0.35
+    railed = 0.3 + summer_curve(u, 1.01, -0.2, 0.5, 0.4, -0.6)
+    railed[:3] = 0.6
+    terms, extent = model_fit.fit_bulk_split(u, railed, 0.3)
+    assert terms == [pytest.approx(value, rel=1e-5) for value in (-0.2, 0.5, 0.4, -0.6)]
+    assert 0.25 < extent < 0.35
     with pytest.raises(ValueError, match="inverted"):
         model_fit.fit_bulk_split(u, 0.3 + u, 0.3)
+    with pytest.raises(ValueError, match="inside its rails"):
+        model_fit.fit_bulk_split(u, np.where(u < 0, 0.6, 0.0), 0.3)
     with pytest.raises(ValueError, match="misses"):
         model_fit.fit_bulk_split(u, 0.3 - np.clip(u, -0.1, 0.1), 0.3)
 
