@@ -269,8 +269,11 @@ def block_parameters(folder):
         table = measure.read_table(path, (column,))
         level = vcm + table[next(iter(table))]
         headroom = 2 * vcm - level if column == "source" else level
-        order = np.argsort(headroom)
-        fit[f"TA_{key}"] = fit_compliance(headroom[order], table[column][order], vcm)
+
+        # At 0.55 V the sweep passes a rail, where there is no headroom to fit.
+        kept = headroom > 0
+        order = np.argsort(headroom[kept])
+        fit[f"TA_{key}"] = fit_compliance(headroom[kept][order], table[column][kept][order], vcm)
 
     a0 = fit["A0"] = min(loops)
     for name in ("DDA1_Y1", "DDA1_Y2", "DDA2_Y1", "DDA3_Y2"):
