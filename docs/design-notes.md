@@ -278,7 +278,8 @@ the extracted DDA and TA with the bias schematic.
   1.044 (W3 into HP) and 1.034 (C1 node into BP), not 1, because the follower pairs weigh the inputs
   on each bulk unequally there, and C1eff is 7.77 pF at fo_L against 7.93 pF at fo_H. Fix: a weight
   on each DDA input that the filter's poles depend on, and C1eff, C2eff at each range's fo. The
-  worst error over the corners is now 0.48 % (ff_hot), 0.31 % at ss_cold and 0.30 % at tt.
+  error is now 0.34 % at tt, 0.33 % at ss_cold and 0.58 % at ff_hot (`make model`, with the
+  ss_cold corner re-run after the fix of the summer's curve below).
 - **A bench of 14 minutes a corner.** The first block deck swept the TA inputs with the whole filter
   connected and its nodes held; every point of every DC sweep needed gmin stepping. Fix: the TA and
   summer curves run in a small deck of their own, the AC runs excite two nodes instead of three (LP
@@ -290,8 +291,25 @@ the extracted DDA and TA with the bias schematic.
   would give about 2 % of second harmonic at 40 mV. The term comes from the bulk follower pair whose
   two inputs differ (LP and W3 on the summer's second bulk), and in the filter DDA1's first bulk
   carries W3 and IN in the opposite phase, so the two cancel. The model therefore puts the error on
-  each bulk as a function of the difference of its two inputs, N(d) = N2 d^2 + N3 d^3 (N2 = 0.10 /V
-  at tt), fitted from the same curve.
+  each bulk as a function of the difference of its two inputs, a polynomial N(d) from d^2 to d^5
+  (N2 = 0.15 /V at tt), fitted from the same curve.
+- **No 1 % THD inside the supply.** With the TA's tanh and a third-order bulk split fitted over
+  ±0.15 V, the model's LP at 20 Hz in range H read 0.35 % THD at 0.2 V of input amplitude and
+  0.59 % at 0.26 V, where the transistor filter's nodes would reach the rails. The split's second
+  order cancels between DDA3 (LP against W3 on its second bulk) and DDA1 (W3 against IN on its
+  first bulk), and nothing in the model bounded a swing. Fix: TA2's output, swept with its input
+  fully steered, gives the output compliance, a current that falls as 1 - exp(-headroom / S)
+  towards each rail (S = 46 mV sourcing and 35 mV sinking at tt); the DDA outputs are held inside
+  the rails; and the split is fitted to fifth order over the summer's whole swing inside its rails.
+  The model's 1 % point at tt then lies at 188 mV rms of LP (about 0.27 V of input amplitude),
+  against 136.9 uV rms of integrated LP noise from the transistor .noise run: dr = 62.8 dB at tt
+  (`signoff sim signoff/jesquad.toml dr --corner tt`). The bulk followers'
+  dynamics and the output stages of DDA1 and DDA2 enter the model only through the summer's static
+  curve, so the DR figure is the model's, not a transistor measurement.
+- **The summer's curve at ss_cold.** At 0.55 V the summer's output jumps to VDD once Y2 is more
+  than 0.2 V under mid-supply, and the split missed the curve by 23 mV. Fix: the fit keeps the
+  points whose output stays within 80 % of VCM of mid-supply (residual 3.5 mV at ss_cold, allowed
+  2 % of the swing), and the compliance fit leaves out the sweep's points past a rail.
 
 ## Benches
 
