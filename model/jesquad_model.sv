@@ -86,8 +86,9 @@ module jesquad_model #(
     split = held * held * (DDA_N2 + held * (DDA_N3 + held * (DDA_N4 + held * DDA_N5)));
   endfunction
 
-  // Closed-loop step of one DDA, its output W also its FB and held inside the rails. Bulk 1 sums Y1 and Y3, bulk 2 sums Y2 and
-  // FB; W settles to VCM + A0 / (1 + A0) (k1 y1 - k2 y2 + k3 y3 + N(Y1 - Y3) - N(Y2 - W)) about VCM.
+  // Closed-loop step of one DDA whose output W is its FB, held inside the rails. Bulk 1 sums Y1 and
+  // Y3, bulk 2 sums Y2 and FB: W settles to VCM + A0/(1 + A0) (k1 y1 - k2 y2 + k3 y3 + N(Y1 - Y3)
+  // - N(Y2 - W)), each y taken about VCM.
   function automatic real dda(input real w, input real y1, input real y2, input real y3,
                               input real k1, input real k2, input real k3, input real decay);
     real target;
