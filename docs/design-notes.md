@@ -310,6 +310,12 @@ the extracted DDA and TA with the bias schematic.
   than 0.2 V under mid-supply, and the split missed the curve by 23 mV. Fix: the fit keeps the
   points whose output stays within 80 % of VCM of mid-supply (residual 3.5 mV at ss_cold, allowed
   2 % of the swing), and the compliance fit leaves out the sweep's points past a rail.
+- **Planted fault at the edge of its row at tt.** With the ISET1 slice MS18 left out of the
+  range-H tail (tests/faults/iset1_slice_off.patch, applied to a scratch copy), the model's fo ratio
+  reads 7.361 at tt against the row's 7.36 (7.823 without the fault) and 7.165 at ss_cold (7.604
+  without it), so ss_cold catches it and tt alone does not. The row model_fo_ratio runs at every
+  corner, and the model follows the transistors through the fault (fo error 0.30 % at tt, 0.27 %
+  at ss_cold).
 
 ## Benches
 
