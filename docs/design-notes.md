@@ -314,7 +314,7 @@ the extracted DDA and TA with the bias schematic.
   range-H tail (tests/faults/iset1_slice_off.patch, applied to a scratch copy), the model's fo ratio
   reads 7.361 at tt against the row's 7.36 (7.823 without the fault) and 7.165 at ss_cold (7.604
   without it), so ss_cold catches it and tt alone does not. The row model_fo_ratio runs at every
-  corner, and the model follows the transistors through the fault (fo error 0.30 % at tt, 0.27 %
+  corner, and the model follows the transistors through the fault (fo error 0.34 % at tt, 0.33 %
   at ss_cold).
 
 ## Benches
