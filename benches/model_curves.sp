@@ -27,15 +27,15 @@ cload3 w3 0 20f
 .control
 set wr_singlescale
 set wr_vecnames
-dc vd -0.2 0.2 0.02
+dc vd -0.2 0.2 0.04
 let ta1 = i(vo1)
 let ta2 = i(vo2)
 wrdata model_ta_l.txt ta1 ta2
-dc vy2 -0.26 0.26 0.02
+dc vy2 -0.26 0.26 0.026
 wrdata model_dda.txt v(y2) v(w3)
 alterparam rng=1
 reset
-dc vd -0.2 0.2 0.02
+dc vd -0.2 0.2 0.04
 let ta1 = i(vo1)
 let ta2 = i(vo2)
 wrdata model_ta_h.txt ta1 ta2

@@ -16,7 +16,7 @@ FO_NOMINAL_HZ = {"l": 40.0, "h": 320.0}
 TSTEP_S = 2e-6
 PULSE_V = 1e-3
 PULSE_STEPS = 25
-RECORD_PERIODS = 30
+RECORD_PERIODS = 15
 TAIL_SHARE = 1e-4
 NGSPICE_ERRORS = ("Error", "error:", "could not find", "Simulation interrupted", "Timestep too small")
 
