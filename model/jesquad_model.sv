@@ -16,21 +16,21 @@ module jesquad_model #(
   parameter real K_DDA1_Y3 = 1.0,        // IN into HP, not fitted: it sets no pole
   parameter real K_DDA2_Y1 = 1.0026,     // C1 node into BP
   parameter real K_DDA3_Y2 = 0.99974,    // LP into W3
-  parameter real DDA_N2 = 0.15416,       // 1/V, error of a bulk whose inputs differ by d: N2 d^2
-  parameter real DDA_N3 = -0.013997,     // 1/V^2, N3 d^3
-  parameter real DDA_N4 = -0.60056,      // 1/V^3, N4 d^4 and N5 d^5, the bend near a rail
-  parameter real DDA_N5 = 0.070685,      // 1/V^4
-  parameter real DDA_RANGE_V = 0.47593,  // input difference beyond which N is held
+  parameter real DDA_N2 = 0.15524,       // 1/V, error of a bulk whose inputs differ by d: N2 d^2
+  parameter real DDA_N3 = 0.010273,      // 1/V^2, N3 d^3
+  parameter real DDA_N4 = -0.60861,      // 1/V^3, N4 d^4 and N5 d^5, the bend near a rail
+  parameter real DDA_N5 = -0.046677,     // 1/V^4
+  parameter real DDA_RANGE_V = 0.47248,  // input difference beyond which N is held
 
   // TA1 and TA2 in ranges L and H
   parameter real GM1_L_S = 2.8488e-09,
   parameter real GM1_H_S = 2.2211e-08,
   parameter real GM2_L_S = 2.2569e-09,
   parameter real GM2_H_S = 1.7634e-08,
-  parameter real VLIN1_L_V = 0.15823,    // tanh linear range
-  parameter real VLIN1_H_V = 0.15921,
-  parameter real VLIN2_L_V = 0.15803,
-  parameter real VLIN2_H_V = 0.15903,
+  parameter real VLIN1_L_V = 0.15585,    // tanh linear range
+  parameter real VLIN1_H_V = 0.15671,
+  parameter real VLIN2_L_V = 0.15569,
+  parameter real VLIN2_H_V = 0.15654,
   parameter real FP_TA1_L_HZ = 990.05,   // internal pole
   parameter real FP_TA1_H_HZ = 7247.2,
   parameter real FP_TA2_L_HZ = 788.62,

@@ -283,9 +283,8 @@ the extracted DDA and TA with the bias schematic.
 - **A bench of 14 minutes a corner.** The first block deck swept the TA inputs with the whole filter
   connected and its nodes held; every point of every DC sweep needed gmin stepping. Fix: the TA and
   summer curves run in a small deck of their own, the AC runs excite two nodes instead of three (LP
-  excited gives TA1's transconductance as well), and the sweeps have 21 points. A corner now takes
-  3 min 39 s at ff_hot with the machine otherwise idle (1.5 min of DC curves, 1.3 min of block AC,
-  0.6 min of the filter's AC, 16 s of model), and up to 5 minutes under load, against an aim of 4.
+  excited gives TA1's transconductance as well), and the sweeps have 11 to 21 points. `make model` now takes 6 min 11 s
+  for the three corners on two cores, 3.3 minutes of one core a corner.
 - **One output curve for every DDA was the wrong form.** The summer's DC curve has a second-order
   term of about 0.9 /V when written as an output curve at tt, which as a curve on every DDA output
   would give about 2 % of second harmonic at 40 mV. The term comes from the bulk follower pair whose
