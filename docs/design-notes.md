@@ -300,8 +300,8 @@ the extracted DDA and TA with the bias schematic.
   fully steered, gives the output compliance, a current that falls as 1 - exp(-headroom / S)
   towards each rail (S = 46 mV sourcing and 35 mV sinking at tt); the DDA outputs are held inside
   the rails; and the split is fitted to fifth order over the summer's whole swing inside its rails.
-  The model's 1 % point at tt then lies at 188 mV rms of LP (about 0.27 V of input amplitude),
-  against 136.9 uV rms of integrated LP noise from the transistor .noise run: dr = 62.8 dB at tt
+  The model's 1 % point at tt then lies at 191 mV rms of LP (about 0.28 V of input amplitude),
+  against 136.9 uV rms of integrated LP noise from the transistor .noise run: dr = 62.9 dB at tt
   (`signoff sim signoff/jesquad.toml dr --corner tt`). The bulk followers'
   dynamics and the output stages of DDA1 and DDA2 enter the model only through the summer's static
   curve, so the DR figure is the model's, not a transistor measurement.
