@@ -73,8 +73,10 @@ ctl:
 flow: venv
 	flow/run.sh build/flow
 
-model:
-	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
+# REAL-NUMBER MODEL: fitted and compared with the transistors at every corner
+model: netlists layout venv
+	signoff sim $(CONFIG) model --corner $(CORNERS) -j 2 --out build/model_run
+	$(PYTHON) benches/model_table.py build/model_run
 
 # DATASHEET from the latest sign-off runs; each configuration is run first where it has no report
 datasheet: netlists layout venv cosim

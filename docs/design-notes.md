@@ -295,6 +295,64 @@ unless another run is named.
   The single 8/16 copies stay; a matched pair of larger nfets for MN1 and MNH needs the whole
   feed resized with its headroom at ss_cold.
 
+## Model
+
+The real-number model (`model/jesquad_model.sv`) is fitted by the `model` bench at each corner from
+the blocks of that corner: TA curves and the summer's curve from DC sweeps, and each DDA follower,
+each TA's transconductance and both integrating nodes from AC runs of the filter's own connection
+with BPC and LP held by sources. Figures below are from `signoff sim signoff/jesquad.toml model` on
+the extracted DDA and TA with the bias schematic.
+
+- **fo_H 7.5 % low at tt.** The model read fo_H = 287 Hz against 311 Hz on transistors, while the
+  fitted parameters put into the same equations by hand gave 309 Hz. The model's bias lag started in
+  range L, because its initial block ran before the testbench set RANGE, so the 50 us pulse on IN
+  met the range-L transconductance. Fix: the bias starts settled in the range of the first step;
+  310.45 Hz against 310.64 Hz.
+- **fo_L 4.5 % low at ss_cold.** The model read 33.4 Hz against 35.0 Hz (fo_H 256 against 265 Hz),
+  the row's limit being 5 %. The measured block responses composed into the filter's equations gave
+  34.9 and 267 Hz, so the single-pole fit was at fault, not the block split. Swapping one fitted
+  block at a time for its measured response named the cause: each DDA follower's gain at ss_cold is
+  1.044 (W3 into HP) and 1.034 (C1 node into BP), not 1, because the follower pairs weigh the inputs
+  on each bulk unequally there, and C1eff is 7.77 pF at fo_L against 7.93 pF at fo_H. Fix: a weight
+  on each DDA input that the filter's poles depend on, and C1eff, C2eff at each range's fo. The
+  error is now 0.34 % at tt, 0.33 % at ss_cold and 0.58 % at ff_hot (`make model`, with the
+  ss_cold corner re-run after the fix of the summer's curve below).
+- **A bench of 14 minutes a corner.** The first block deck swept the TA inputs with the whole filter
+  connected and its nodes held; every point of every DC sweep needed gmin stepping. Fix: the TA and
+  summer curves run in a small deck of their own, the AC runs excite two nodes instead of three (LP
+  excited gives TA1's transconductance as well), and the sweeps have 11 to 21 points. `make model` now takes 6 min 11 s
+  for the three corners on two cores, 3.3 minutes of one core a corner.
+- **One output curve for every DDA was the wrong form.** The summer's DC curve has a second-order
+  term of about 0.9 /V when written as an output curve at tt, which as a curve on every DDA output
+  would give about 2 % of second harmonic at 40 mV. The term comes from the bulk follower pair whose
+  two inputs differ (LP and W3 on the summer's second bulk), and in the filter DDA1's first bulk
+  carries W3 and IN in the opposite phase, so the two cancel. The model therefore puts the error on
+  each bulk as a function of the difference of its two inputs, a polynomial N(d) from d^2 to d^5
+  (N2 = 0.15 /V at tt), fitted from the same curve.
+- **No 1 % THD inside the supply.** With the TA's tanh and a third-order bulk split fitted over
+  ±0.15 V, the model's LP at 20 Hz in range H read 0.35 % THD at 0.2 V of input amplitude and
+  0.59 % at 0.26 V, where the transistor filter's nodes would reach the rails. The split's second
+  order cancels between DDA3 (LP against W3 on its second bulk) and DDA1 (W3 against IN on its
+  first bulk), and nothing in the model bounded a swing. Fix: TA2's output, swept with its input
+  fully steered, gives the output compliance, a current that falls as 1 - exp(-headroom / S)
+  towards each rail (S = 46 mV sourcing and 35 mV sinking at tt); the DDA outputs are held inside
+  the rails; and the split is fitted to fifth order over the summer's whole swing inside its rails.
+  The model's 1 % point at tt then lies at 191 mV rms of LP (about 0.28 V of input amplitude),
+  against 136.9 uV rms of integrated LP noise from the transistor .noise run: dr = 62.9 dB at tt
+  (`signoff sim signoff/jesquad.toml dr --corner tt`). The bulk followers'
+  dynamics and the output stages of DDA1 and DDA2 enter the model only through the summer's static
+  curve, so the DR figure is the model's, not a transistor measurement.
+- **The summer's curve at ss_cold.** At 0.55 V the summer's output jumps to VDD once Y2 is more
+  than 0.2 V under mid-supply, and the split missed the curve by 23 mV. Fix: the fit keeps the
+  points whose output stays within 80 % of VCM of mid-supply (residual 3.5 mV at ss_cold, allowed
+  2 % of the swing), and the compliance fit leaves out the sweep's points past a rail.
+- **Planted fault at the edge of its row at tt.** With the ISET1 slice MS18 left out of the
+  range-H tail (tests/faults/iset1_slice_off.patch, applied to a scratch copy), the model's fo ratio
+  reads 7.361 at tt against the row's 7.36 (7.823 without the fault) and 7.165 at ss_cold (7.604
+  without it), so ss_cold catches it and tt alone does not. The row model_fo_ratio runs at every
+  corner, and the model follows the transistors through the fault (fo error 0.34 % at tt, 0.33 %
+  at ss_cold).
+
 ## Benches
 
 - **Loop gain inside the filter.** Opened inside the filter, each DDA's return ratio is below 1 at
