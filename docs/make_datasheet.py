@@ -290,20 +290,66 @@ def plot_noise(png):
 
 
 def plot_startup(png):
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7.0, 4.4), sharex=True)
+    figure, axes = plt.subplots(2, 2, figsize=(7.0, 4.4), sharex=True, sharey="row")
+    for column, (suffix, title) in enumerate((("l", "range L"), ("h", "range H"))):
+        top, bottom = axes[0][column], axes[1][column]
+        for corner in CORNERS:
+            table = measure.read_table(run_file("startup", corner, f"startup_{suffix}.txt"))
+            time_ms = table["time"] * 1e3
+            top.plot(time_ms, -table["i(vdd)"] * 1e6, CORNER_STYLE[corner], label=corner)
+            bottom.plot(time_ms, table["v(lp)"], CORNER_STYLE[corner], label=corner)
+        top.set_title(title)
+        bottom.set_xlim(0, 80)
+        bottom.set_xlabel("time (ms)")
+        for axis in (top, bottom):
+            axis.grid(True, linewidth=0.3)
+    axes[0][0].set_ylabel("supply current (uA)")
+    axes[0][0].set_ylim(0, 3)
+    axes[1][0].set_ylabel("LP (V)")
+    axes[0][0].legend(fontsize=7)
+    save(figure, png)
+
+
+def plot_thd(png):
+    path = run_file("dr", "tt", "dr_thd.txt")
+    try:
+        data = measure.np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise SystemExit(f"make_datasheet: {path}: {error}")
+    if data.shape[1] != 3 or len(data) < 2:
+        raise SystemExit(f"make_datasheet: {path}: expected three columns of amplitude sweep")
+    figure, axis = plt.subplots(figsize=FIGURE_SIZE)
+    axis.loglog(data[:, 1] * 1e3, data[:, 2], "o-")
+    axis.axhline(1.0, color="grey", linewidth=0.8)
+    axis.set_xlabel("LP output (mV rms)")
+    axis.set_ylabel("THD (%)")
+    axis.set_title("LP THD against amplitude, 20 Hz, range H, tt (model)")
+    axis.grid(True, which="both", linewidth=0.3)
+    save(figure, png)
+
+
+def plot_mode_change(png):
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(7.0, 5.4), sharex=True)
     for corner in CORNERS:
-        table = measure.read_table(run_file("startup", corner, "startup.txt"))
+        table = measure.read_table(run_file("mode", corner, "mode.txt"))
         time_ms = table["time"] * 1e3
-        top.plot(time_ms, -table["i(vdd)"] * 1e6, CORNER_STYLE[corner], label=corner)
-        bottom.plot(time_ms, table["v(lp)"], CORNER_STYLE[corner], label=corner)
-    bottom.set_xlim(0, 50)
-    top.set_ylabel("supply current (uA)")
-    top.set_ylim(0, 3)
-    bottom.set_ylabel("LP (V)")
+        style = CORNER_STYLE[corner]
+        top.plot(time_ms, table["v(lp)"], style, linewidth=0.8, label=corner)
+        middle.semilogy(time_ms, measure.np.maximum(table["iset1"], 1e-12) * 1e9, style,
+                        linewidth=0.8, label=corner)
+        bottom.plot(time_ms, table["v(range)"], style, color="C0", linewidth=0.8,
+                    label=f"RANGE {corner}")
+        bottom.plot(time_ms, table["v(ready)"], style, color="C3", linewidth=0.8,
+                    label=f"ready {corner}")
+    top.set_ylabel("LP (V)")
+    middle.set_ylabel("ISET1 (nA)")
+    middle.set_ylim(0.1, 100)
+    bottom.set_ylabel("logic (V)")
     bottom.set_xlabel("time (ms)")
-    for axis in (top, bottom):
+    for axis in (top, middle, bottom):
         axis.grid(True, linewidth=0.3)
-    top.legend(fontsize=7)
+    top.legend(fontsize=6, ncol=3)
+    bottom.legend(fontsize=6, ncol=3)
     save(figure, png)
 
 
@@ -332,6 +378,8 @@ def datasheet(limits, config, report, values, core_report, core_values):
         "datasheet_tuning.png": plot_tuning,
         "datasheet_noise.png": plot_noise,
         "datasheet_startup.png": plot_startup,
+        "datasheet_thd.png": plot_thd,
+        "datasheet_mode.png": plot_mode_change,
     }
     for name, draw in plots.items():
         draw(os.path.join(DOCS, name))
@@ -415,9 +463,21 @@ noise):
 
 ![noise](datasheet_noise.png)
 
-Start-up from a zero state with a 1 ms supply ramp (startup bench):
+Start-up from a zero state with a 1 ms supply ramp, in each range (startup bench):
 
 ![startup](datasheet_startup.png)
+
+LP THD against output amplitude at 20 Hz in range H, tt, from the real-number model fitted to that
+corner's transistor blocks (dr bench); the model's large-signal limits are the TA's output compliance,
+the DDA outputs' rails and the summer's static curve, so the figure near the rails is the model's:
+
+![thd](datasheet_thd.png)
+
+Range change with the controller in the loop (mode bench): start-up in range L, a request for range H
+at 150 ms and for range L at 250 ms, a 20 Hz, 40 mV sine on IN, the controller in Icarus through
+d_cosim driving RANGE through two 1.8 V inverters:
+
+![mode change](datasheet_mode.png)
 
 ## Drawn core
 

@@ -2,55 +2,56 @@
 `timescale 1ns/1ps
 module jesquad_model #(
   // Defaults: the tt fit of `make model` on the extracted DDA and TA and the bias schematic
-  // (build/model_run/spec/model/tt/model_params.txt); TAU_LH_S, TAU_HL_S and K_DDA1_Y3 are not fitted.
+  // (build/model_run/spec/model/tt/model_params.txt); K_DDA1_Y3 is not fitted.
   parameter real VCM = 0.3,              // V, mid-supply
   parameter real TSTEP_S = 2e-6,         // fixed integration step
 
   // DDA: single-pole open loop about VCM, input weights, bulk split
-  parameter real A0 = 7969.2,            // V/V, at 0.1 Hz
-  parameter real FP_DDA1_HZ = 1.4409,    // open-loop poles with each DDA's load
-  parameter real FP_DDA2_HZ = 1.4400,
-  parameter real FP_DDA3_HZ = 1.4249,
+  parameter real A0 = 7968.9,            // V/V, at 0.1 Hz
+  parameter real FP_DDA1_HZ = 1.4426,    // open-loop poles with each DDA's load
+  parameter real FP_DDA2_HZ = 1.4418,
+  parameter real FP_DDA3_HZ = 1.4266,
   parameter real K_DDA1_Y1 = 1.0029,     // W3 into HP
-  parameter real K_DDA1_Y2 = 1.0,        // BP into HP
+  parameter real K_DDA1_Y2 = 1,        // BP into HP
   parameter real K_DDA1_Y3 = 1.0,        // IN into HP, not fitted: it sets no pole
   parameter real K_DDA2_Y1 = 1.0026,     // C1 node into BP
   parameter real K_DDA3_Y2 = 0.99974,    // LP into W3
   parameter real DDA_N2 = 0.15524,       // 1/V, error of a bulk whose inputs differ by d: N2 d^2
-  parameter real DDA_N3 = 0.010273,      // 1/V^2, N3 d^3
-  parameter real DDA_N4 = -0.60861,      // 1/V^3, N4 d^4 and N5 d^5, the bend near a rail
-  parameter real DDA_N5 = -0.046677,     // 1/V^4
+  parameter real DDA_N3 = 0.010271,      // 1/V^2, N3 d^3
+  parameter real DDA_N4 = -0.60862,      // 1/V^3, N4 d^4 and N5 d^5, the bend near a rail
+  parameter real DDA_N5 = -0.04667,     // 1/V^4
   parameter real DDA_RANGE_V = 0.47248,  // input difference beyond which N is held
 
   // TA1 and TA2 in ranges L and H
-  parameter real GM1_L_S = 2.8488e-09,
-  parameter real GM1_H_S = 2.2211e-08,
-  parameter real GM2_L_S = 2.2569e-09,
-  parameter real GM2_H_S = 1.7634e-08,
+  parameter real GM1_L_S = 2.8506e-09,
+  parameter real GM1_H_S = 2.22e-08,
+  parameter real GM2_L_S = 2.2584e-09,
+  parameter real GM2_H_S = 1.7625e-08,
   parameter real VLIN1_L_V = 0.15585,    // tanh linear range
   parameter real VLIN1_H_V = 0.15671,
-  parameter real VLIN2_L_V = 0.15569,
+  parameter real VLIN2_L_V = 0.1557,
   parameter real VLIN2_H_V = 0.15654,
-  parameter real FP_TA1_L_HZ = 990.05,   // internal pole
-  parameter real FP_TA1_H_HZ = 7247.2,
-  parameter real FP_TA2_L_HZ = 788.62,
-  parameter real FP_TA2_H_HZ = 5795.4,
-  parameter real TA_S_HI_V = 0.045778,   // output compliance: 1 - exp(-(VDD - vo) / S) sourcing,
+  parameter real FP_TA1_L_HZ = 990.67,   // internal pole
+  parameter real FP_TA1_H_HZ = 7244,
+  parameter real FP_TA2_L_HZ = 789.11,
+  parameter real FP_TA2_H_HZ = 5792.4,
+  parameter real TA_S_HI_V = 0.045777,   // output compliance: 1 - exp(-(VDD - vo) / S) sourcing,
   parameter real TA_S_LO_V = 0.035341,   // 1 - exp(-vo / S) sinking, with VDD = 2 VCM
 
   // INTEGRATING NODES: C1 or C2, TA output, next Y input, wires and load, at each range's fo
   parameter real C1EFF_L_F = 6.8434e-12,
-  parameter real C1EFF_H_F = 6.8508e-12,
+  parameter real C1EFF_H_F = 6.8509e-12,
   parameter real C2EFF_L_F = 1.421e-11,
   parameter real C2EFF_H_F = 1.4215e-11,
-  parameter real G1_L_S = 3.8308e-11,
-  parameter real G1_H_S = 2.28e-10,
-  parameter real G2_L_S = 3.2199e-11,
-  parameter real G2_H_S = 3.0378e-10,
+  parameter real G1_L_S = 3.8334e-11,
+  parameter real G1_H_S = 2.2683e-10,
+  parameter real G2_L_S = 3.2218e-11,
+  parameter real G2_H_S = 3.0476e-10,
 
-  // BIAS LAG after a range change
-  parameter real TAU_LH_S = 1e-4,
-  parameter real TAU_HL_S = 1e-4
+  // BIAS LAG after a range change: the mode bench's ISET times to 1 % of final at ss_cold, the
+  // slowest corner (6.14 ms to H, 11.21 ms to L), as first-order lags over the 1:8 step
+  parameter real TAU_LH_S = 1.37e-3,     // 6.14 ms / ln(87.5)
+  parameter real TAU_HL_S = 1.71e-3      // 11.21 ms / ln(700)
 ) (
   input  real  in,
   input  logic range,
