@@ -105,12 +105,15 @@ def engineering(text):
 
 
 def git_commit():
+    """The last commit outside docs/, which holds everything that the runs read."""
     try:
-        result = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True,
-                                text=True, check=True)
-        return result.stdout.strip()
+        last = subprocess.run(["git", "log", "-1", "--format=%h", "--", ".", ":!docs"],
+                              capture_output=True, text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--", ".", ":!docs"],
+                                 capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "unknown"
+    return f"{last}, with uncommitted changes" if changed else last
 
 
 # TABLES
@@ -143,6 +146,9 @@ def source_of(row, records, drawn):
     return "schematic"
 
 
+ONE_RUN_BENCHES = ("ctl", "flow")
+
+
 def span_text(records):
     values = [record[1] for record in records]
     low, high = min(values), max(values)
@@ -159,7 +165,7 @@ def stretch_notes(report):
     for note in report["checks"]["spec"]["notes"]:
         if note.startswith("stretch row "):
             name, _, words = note.removeprefix("stretch row ").partition(", ")
-            notes[name] = words.split(":")[0]
+            notes[name] = words.split(":")[0].removesuffix(" on the schematic")
     return notes
 
 
@@ -186,6 +192,8 @@ def spec_table(limits, values, items, drawn, pending_keys, stretch):
         item = items.get(row["name"])
         if records:
             span, where = span_text(records)
+            if row["figure"].split(".")[0] in ONE_RUN_BENCHES:
+                where = "one run"
             least, _, greatest = span.partition(" to ")
             greatest = greatest or least
         else:

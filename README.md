@@ -25,69 +25,90 @@ bias tree selects the 1:8 ratio of the TA tails with the range pin.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| lp_fo_L | >= 28, <= 52 Hz | 39.81 | 35.01 | 45.71 |
-| lp_fo_H | >= 224, <= 416 Hz | 310.6 | 264.7 | 362.7 |
-| lp_q_L | >= 0.60095, <= 0.81305 | 0.6774 | 0.6971 | 0.6763 |
-| lp_q_H | >= 0.60095, <= 0.81305 | 0.7101 | 0.7716 | 0.7186 |
-| fo_ratio | >= 7.36, <= 8.64 | 7.804 | 7.56 | 7.933 |
-| fo_ratio_mm | >= 7.36, <= 8.64 | 7.594..8.008 (30 samples, 3 sigma) | 5.37..9.82 (30 samples, 3 sigma) | 7.789..8.082 (30 samples, 3 sigma) |
+| lp_fo_L | >= 28, <= 52 Hz | 39.83 | 35.06 | 45.74 |
+| lp_fo_H | >= 224, <= 416 Hz | 310.5 | 264.6 | 362.4 |
+| lp_q_L | >= 0.60095, <= 0.81305 | 0.6774 | 0.6972 | 0.6763 |
+| lp_q_H | >= 0.60095, <= 0.81305 | 0.71 | 0.7717 | 0.7186 |
+| fo_ratio | >= 7.36, <= 8.64 | 7.795 | 7.546 | 7.923 |
+| fo_ratio_mm | >= 7.36, <= 8.64 | 7.414..8.184 (3sigma of 30 samples) | 4.791..10.4 (3sigma of 30 samples) | 7.596..8.263 (3sigma of 30 samples) |
 | dda_gain | >= 66 dB | 78.05 | 76.98 | 71.55 |
-| dda_pm | >= 45 deg | 52.38 | 79.47 | 53.16 |
-| loop_pm | >= 45 deg | 48.22 | 75.05 | 51.51 |
-| startup | <= 100 ms | 5.129 | 20.66 | 4.912 |
-| thd_L | <= 1.5 % | 0.4107 | 0.5756 | 0.2622 |
+| dda_pm | >= 45 deg | 52.43 | 79.43 | 52.98 |
+| loop_pm | >= 45 deg | 48.46 | 75.13 | 51.31 |
+| startup | <= 100 ms | 25.74 | 49.55 | 20.93 |
+| thd_L | <= 1.5 % | 0.4104 | 0.5751 | 0.2621 |
 | noise_H | <= 200 uV | 136.9 |  |  |
-| idd_H | <= 2.5 uA | 0.9458 |  |  |
-| lp_offset | >= -10, <= 10 mV (stretch) | -59.25..50.98 (30 samples, 3 sigma) |  |  |
-| lp_att_L | >= 45 dB | 54.66 | 55.73 | 53.07 |
-| lp_att_H | >= 45 dB | 59.81 | 65.82 | 54.62 |
+| idd_H | <= 2.5 uA | 0.9546 |  |  |
+| model_fo | <= 5 % | 0.3382 | 0.3361 | 0.58 |
+| ctl_bench | <= 0 | 0 |  |  |
+| ctl_reset | <= 0 | 0 |  |  |
+| flow_violations | <= 0 | 0 |  |  |
+| flow_slack_slow | >= 0 ns | 0.3929 |  |  |
+| flow_slack_fast | >= 0 ns | 0.0979 |  |  |
+| dr | >= 50 dB (stretch) | 62.89 |  |  |
+| lp_offset | >= -10, <= 10 mV (stretch) | -62.59..67.57 (3sigma of 30 samples) |  |  |
+| model_fo_ratio | >= 7.36, <= 8.64 | 7.814 | 7.59 | 7.971 |
+| typ_fo_L | >= 28, <= 52 Hz | 39.83 |  |  |
+| typ_fo_H | >= 224, <= 416 Hz | 310.5 |  |  |
+| typ_q_L | >= 0.60095, <= 0.81305 | 0.6774 |  |  |
+| typ_q_H | >= 0.60095, <= 0.81305 | 0.71 |  |  |
+| typ_fo_ratio | >= 7.36, <= 8.64 | 7.795 |  |  |
+| lp_att_L | >= 45 dB | 54.65 | 55.67 | 53.06 |
+| lp_att_H | >= 45 dB | 58.92 | 65.43 | 54.7 |
 | dda_beta_inband | >= 0.3 | 0.7667 | 0.5504 | 0.7206 |
-| dda_m1 | <= 0.8 | 0.5295 | 0.5838 | 0.7156 |
-| dda_m2 | <= 0.8 | 0.609 | 0.6123 | 0.633 |
-| dda_pm_margin | >= 55 deg | 52.38 | 79.47 | 53.16 |
-| loop_pm_margin | >= 50 deg | 48.22 | 75.05 | 51.51 |
+| dda_m1 | <= 0.8 | 0.5295 | 0.5839 | 0.7154 |
+| dda_m2 | <= 0.8 | 0.6093 | 0.6128 | 0.6327 |
+| dda_pm_margin | >= 55 deg | 52.43 | 79.43 | 52.98 |
+| loop_pm_margin | >= 50 deg | 48.46 | 75.13 | 51.31 |
 | dda_gain_margin | >= 69 dB | 78.05 | 76.98 | 71.55 |
-| dda_gain_p60 | >= 66 dB |  | 66.8 |  |
-| dda_gain_m60 | >= 66 dB |  | 79.76 |  |
+| dda_gain_p60 | >= 66 dB |  | 66.79 |  |
+| dda_gain_m60 | >= 66 dB |  | 79.75 |  |
 | dda_bulk_headroom | >= 94 mV |  | 33.68 |  |
-| gmin_move | <= 1 mV | 8.631e-05 | 0.0008804 | 6.728e-05 |
-| lp_dc_level | >= -50, <= 50 mV | -0.4987 | 0.221 | -3.284 |
+| gmin_move | <= 1 mV | 0.000107 | 0.0008699 | 8.184e-05 |
+| lp_dc_level | >= -50, <= 50 mV | -0.496 | 0.2321 | -3.273 |
 | iref_headroom | >= 0.1 V | 0.3035 | 0.2122 | 0.418 |
 | iset_vsd | >= 0.1 V | 0.2118 | 0.1006 | 0.3474 |
-| iset2_vsd | >= 0.1 V | 0.2181 | 0.1062 | 0.3545 |
-| iset1_junction | <= 1 % | 0.01014 | 0.01147 | 0.8018 |
-| iset2_junction | <= 1 % | 0.008438 | 0.01195 | 1.035 |
+| iset2_vsd | >= 0.1 V | 0.2181 | 0.1063 | 0.3545 |
+| iset1_junction | <= 1 % | 0.01015 | 0.01148 | 0.8013 |
+| iset2_junction | <= 1 % | 0.008433 | 0.0118 | 1.034 |
 | ib_vsd | >= 0.1 V | 0.2809 | 0.1946 | 0.3882 |
-| dda_gain_fast_low | >= 66 dB |  |  | 68.81 (vdd=0.55) |
-| dda_pm_margin_fast_low | >= 55 deg |  |  | 58.17 (vdd=0.55) |
-| loop_pm_margin_fast_low | >= 50 deg |  |  | 55.27 (vdd=0.55) |
-| dda_gain_margin_fast_low | >= 69 dB |  |  | 68.81 (vdd=0.55) |
-| thd_fast_cold | <= 1.5 % |  |  | 1.273 (temp=0) |
-| loop_damping | >= 0.4 | 0.5815 | 0.7797 | 0.4448 |
+| dda_gain_fast_low | >= 66 dB |  |  | 68.82 (vdd=0.55) |
+| dda_pm_margin_fast_low | >= 55 deg |  |  | 58.09 (vdd=0.55) |
+| loop_pm_margin_fast_low | >= 50 deg |  |  | 55.42 (vdd=0.55) |
+| dda_gain_margin_fast_low | >= 69 dB |  |  | 68.82 (vdd=0.55) |
+| thd_fast_cold | <= 1.5 % |  |  | 1.272 (temp=0) |
+| q_mm_L | >= 0.60095, <= 0.81305 | 0.5776..0.7844 (3sigma of 30 samples) | 0.3549..1.063 (3sigma of 30 samples) | 0.6009..0.7502 (3sigma of 30 samples) |
+| q_mm_H | >= 0.60095, <= 0.81305 | 0.5925..0.8432 (3sigma of 30 samples) | 0.2476..1.296 (3sigma of 30 samples) | 0.638..0.803 (3sigma of 30 samples) |
+| loop_damping | >= 0.4 | 0.5826 | 0.7797 | 0.4471 |
 | step_damping | >= 0.4 | 0.7797 | 0.7543 | 0.7797 |
-| q_mm_L | >= 0.60095, <= 0.81305 | 0.5504..0.8015 (30 samples, 3 sigma) | 0.3325..1.058 (30 samples, 3 sigma) | 0.595..0.7619 (30 samples, 3 sigma) |
-| q_mm_H | >= 0.60095, <= 0.81305 | 0.5625..0.8614 (30 samples, 3 sigma) | 0.2439..1.308 (30 samples, 3 sigma) | 0.6267..0.8176 (30 samples, 3 sigma) |
-| bp_gain_L | >= -0.5, <= 0.5 dB | 0.4121 | 0.7902 | 0.5314 |
-| bp_gain_H | >= -0.5, <= 0.5 dB | 0.8407 | 1.642 | 1 |
-| hp_gain_L | >= -0.5, <= 0.5 dB | 0.6945 | 1.007 | 0.842 |
-| hp_gain_H | >= -0.5, <= 0.5 dB | 3.005 | 0.06568 | 1.644 |
-| ta_phase_L | <= 3 deg | 2.383 | 2.775 | 1.744 |
-| ta_phase_H | <= 3 deg | 2.629 | 3.036 | 2.126 |
+| bp_gain_L | >= -0.5, <= 0.5 dB | 0.4116 | 0.7919 | 0.5308 |
+| bp_gain_H | >= -0.5, <= 0.5 dB | 0.8398 | 1.642 | 0.9996 |
+| hp_gain_L | >= -0.5, <= 0.5 dB | 0.6945 | 1.007 | 0.8415 |
+| hp_gain_H | >= -0.5, <= 0.5 dB | 2.986 | 0.06574 | 1.641 |
+| ta_phase_L | <= 3 deg | 2.381 | 2.771 | 1.742 |
+| ta_phase_H | <= 3 deg | 2.63 | 3.042 | 2.13 |
+| iref_exponent_L | >= 0.9, <= 1.1 | 0.9794 |  |  |
+| iref_exponent_H | >= 0.9, <= 1.1 | 0.9716 |  |  |
+| iset_settle_lh | <= 10 ms | 6.005 | 6.142 | 3.652 |
+| iset_settle_hl | <= 20 ms | 8.224 | 11.21 | 2.785 |
+| lp_excursion | <= 40 mV | 25.02 | 25.46 | 5.974 |
+| lp_settle_lh | <= 10 ms | 5.952 | 6.477 | 3.696 |
+| lp_settle_hl | <= 80 ms | 14.94 | 16.59 | 10.09 |
+| ready_margin | >= 0 ms | 7.079 | 6.554 | 9.335 |
 
-Figures come from `make test` (which runs `signoff run signoff/jesquad.toml`) at commit 4eeb49a; the
-commits after it changed no circuit, only the ring bench's time step, the planted PPF1 fault (now drawn
-in the layout too) and documents. The ring rows come from `signoff sim signoff/jesquad.toml ring
---corner tt,ss_cold,ff_hot` on the ring bench as committed. Every row is simulated with the DDA and TA
+Figures come from the clean-clone CI run (`.ci/run`, which runs `make test` and with it `signoff run
+signoff/jesquad.toml`) at commit fdbd046. Every transistor row is simulated with the DDA and TA
 extracted from the drawn core (`layout/jesquad_ddta.tcl`, capacitance only, wells included) and the
 bias tree as a schematic; signoff's own report calls such rows "on the schematic" because the bias is
-not drawn. fo is where the LP phase crosses -90 deg, and Q is |LP(fo)|/|LP(fo/20)|. Mismatch cells
+not drawn. Model rows come from the real-number model fitted at that corner, and the controller's
+rows (one run, no analog corner) from Icarus and the stock flow. fo is where the LP phase crosses
+-90 deg, and Q is |LP(fo)|/|LP(fo/20)|. Mismatch cells
 give mean -+ 3 sigma of 30 fixed-seed samples. The corners are tt (0.60 V, 27 C), ss_cold (ss,
 0.55 V, 0 C, high R and C) and ff_hot (ff, 0.66 V, 70 C, low R and C); cells with a condition in
 brackets are crossings of the specification's ranges, kept as own rows. `make corners` prints the
 same table.
 
 The amplifier rows moved as follows from the bare schematic (`signoff sim ... dda loop --schematic`,
-no wiring at all) to the extracted core, at the same commit:
+no wiring at all) to the extracted core, both at commit 4eeb49a:
 
 | row | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -106,11 +127,14 @@ at 0.55 V and 0 C with low R and C, ff at 0.66 V and 70 C with high R and C, a s
 that adds those two corners): Q reads 0.675-0.806 there, and the misses are the rows already missed at
 the three corners.
 
-A clean clone's `.ci/run` (commit ed618be, empty HOME, 8 cores) took 1483 s after installing its
+A clean clone's `.ci/run` (commit fdbd046, empty HOME, 8 cores) took 1370 s after installing its
 Python packages; it ended with SIGNOFF PASS for `signoff/ddta_core.toml` and SIGNOFF OPEN for
-`signoff/jesquad.toml`, so nothing of the filter is signed off yet.
+`signoff/jesquad.toml`, so the filter is not signed off. The three planted faults of the filter's
+configuration were caught there: the PPF1 slip by loop_pm (-83 to -95 deg), the settle count of the
+wrong range by ctl_bench (17 failures), and the missing ISET1 slice by model_fo_ratio (7.15 at
+ss_cold). The datasheet, `docs/datasheet.md`, was built from that run by `make datasheet`.
 
-Rows that are missed or parts not built yet are in `signoff/pending`, with their best figures and
+Rows that are missed are in `signoff/pending`, with their best figures and
 reasons. Design failures met so far are in `docs/design-notes.md`; the findings of every design review
 and the runs that cover them are in `docs/design-review.md`.
 
@@ -159,7 +183,10 @@ every corner and in the fixed-seed mismatch run and prints one table, row by cor
 the DDA and TA in Magic, runs `signoff run signoff/ddta_core.toml` and then the amplifier benches on
 the extraction at the three corners. `make model` fits the real-number model
 (`model/jesquad_model.sv`) from the DDA, TA and bias at each of the three corners, runs it in Icarus
-and prints its fo and Q beside the transistor filter's. `make datasheet` is not built yet.
+and prints its fo and Q beside the transistor filter's. `make ctl` runs the controller's bench and
+reset test, and `make flow` takes the controller through the stock OpenROAD flow. `make datasheet`
+builds `docs/datasheet.md` and its plots from the latest `signoff run` reports, and runs the sign-off
+first where no report exists.
 
 ## Pins
 
@@ -211,18 +238,66 @@ with a 5 % derate on cells and nets.
 | ctl_bench | 0 | 0 failures (53 range changes, 13 glitches, 30 requests during settling) |
 | ctl_reset | 0 | 0 unknown outputs |
 | flow_violations | 0 | 0 (synthesis check, routing DRC, antennas, KLayout DRC of the GDS, the flow's slew, load, fanout, setup and hold counts) |
-| flow_slack_slow | >= 0 ns | 0.214 ns (hold; setup 24.4 us) |
-| flow_slack_fast | >= 0 ns | 0.087 ns (removal of the released reset) |
+| flow_slack_slow | >= 0 ns | 0.393 ns (hold, removal of the released reset; setup 24.4 us) |
+| flow_slack_fast | >= 0 ns | 0.098 ns (hold, removal of the released reset) |
 
-The model settles within 1 % in 21.0 ms into range L and 2.7 ms into range H, so ready rises 59 ms
-and 7.4 ms after LP has settled at typical.
+In that run the model settles within 1 % in 21.3 ms into range L and 3.2 ms into range H, so ready
+rises about 59 ms and 10 ms after LP has settled. The model's bias lags are those that the mode
+bench measures at ss_cold, the slowest corner.
+
+## Range change
+
+A range change moves seven of the eight tail slices of each TA between off and on. The idle slices
+have a diode of their own (MPH, fed in range H through a switch by a copy of the reference mirror), so
+the main gate line never shares charge with them, and an nfet pulls their gate line to VDD in range L
+with nanoamperes where a pfet would give picoamperes at ss_cold. The `mode` bench runs the controller
+in ngspice through d_cosim, with the whole filter as transistors: start-up in range L, a request for
+range H at 150 ms and for range L at 250 ms, and a 20 Hz, 40 mV sine on IN. The controller's outputs
+reach RANGE through a dac_bridge and two 1.8 V inverters; its 32.768 kHz clock stays digital, since an
+analog clock would cost the extracted filter several timepoints a period.
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| ISET1 and ISET2 within 1 %, L to H | <= 10 ms | 6.0 | 6.1 | 3.7 |
+| ISET1 and ISET2 within 1 %, H to L | <= 20 ms | 8.2 | 11.2 | 2.8 |
+| LP's largest departure from its new steady response | <= 40 mV | 25.0 | 25.5 | 6.0 |
+| LP within 1 % of the input amplitude, L to H | <= 10 ms | 6.0 | 6.5 | 3.7 |
+| LP within 1 % of the input amplitude, H to L | <= 80 ms | 14.9 | 16.6 | 10.1 |
+| ready after LP has settled | >= 0 ms | 7.1 | 6.6 | 9.3 |
+
+Figures are from the CI run at fdbd046. Most of the departure is the real difference between the two
+ranges' steady responses at 20 Hz. The settle counts in `rtl/jesquad_ctl.sv` come from these
+times at ss_cold with margin: 13 ms into range H (twice the measured change) and 80.4 ms into range
+L (ten envelope time constants at the lowest fo_L that the specification allows, 28 Hz). The start-up
+count of 100 ms covers LP's settling 64 ms after the supply ramp at ss_cold. The own diode costs
+ratio matching: fo_ratio_mm at tt reads 7.41-8.18, against 7.59-8.01 before (design notes).
+
+## Real-number model
+
+`model/jesquad_model.sv` is the filter in SystemVerilog reals, run in Icarus: each DDA is a summing
+node with its input weights, finite gain and one pole, and the error of each bulk's follower split;
+each TA is gm(RANGE) with its internal pole, output conductance, tanh curve and output compliance; C1
+and C2 are the effective capacitances with the Y inputs' loading. The `model` bench fits these at each
+corner from block simulations of the DDA, TA and bias through the corner's netlist (the DDA and TA
+extracted), runs the model's response, and runs the transistor filter's AC in the same bench.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| model_fo, worse range (limit 5 %) | 0.34 % | 0.34 % | 0.58 % |
+| model fo_ratio (own row, 7.36-8.64) | 7.81 | 7.59 | 7.97 |
+
+The `dr` bench reads the stretch row dr at tt on the model fitted there: LP reaches 1 % THD at
+20 Hz in range H at 191 mV rms, over 136.9 uV rms of LP noise from the transistors' `.noise` in the
+same bench, 62.9 dB. The model's large-signal limits are the TA's output compliance, the DDA outputs'
+rails and the summer's static curve, so the figure near the rails is the model's, not a transistor
+measurement. Its defaults are the tt fit of `make model`.
 
 ## Tools
 
 The project needs the machine's EDA tools: ngspice 45, xschem and Magic with sky130A under PDK_ROOT,
 Netgen and KLayout (used by `signoff` for LVS and DRC), Icarus Verilog 13 for the model and the controller's benches,
 Yosys and OpenROAD with the stock OpenROAD flow under FLOW_HOME for its layout, Python 3 with numpy,
-scipy and pytest (installed into `build/venv` by the Makefile), and `signoff`, the sign-off command,
+scipy, matplotlib and pytest (installed into `build/venv` by the Makefile), and `signoff`, the sign-off command,
 which judges every row of the specification from the project's benches. Only a last line of SIGNOFF
 PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the
 pending list.
@@ -239,4 +314,4 @@ pending list.
 | signoff/ | configurations (the filter, kind models; the drawn core, kind analog), locked limits, pending list |
 | tests/ | unit tests of the measurements, their inputs (cases/) and planted faults (faults/) |
 | model/ | SystemVerilog real-number model of the filter |
-| docs/ | design notes, design review, layout plot and its script |
+| docs/ | datasheet and its generator, design notes, design review, layout plot and its script |
