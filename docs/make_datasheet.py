@@ -13,6 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 import measure  # noqa: E402
+from corner_table import limit_text  # noqa: E402
 
 CONFIG = "signoff/jesquad.toml"
 LIMITS = "signoff/jesquad.limits.toml"
@@ -117,16 +118,6 @@ def git_commit():
 
 
 # TABLES
-
-def limit_text(row):
-    parts = []
-    if "min" in row:
-        parts.append(f">= {row['min']:g}")
-    if "max" in row:
-        parts.append(f"<= {row['max']:g}")
-    unit = row.get("unit", "")
-    return " and ".join(parts) + (f" {unit}" if unit else "")
-
 
 def source_of(row, records, drawn):
     bench = row["figure"].split(".")[0]

@@ -58,12 +58,12 @@ mean + 3 sigma.
 
 | row | limit | least | greatest | corners | from | status |
 |---|---|---|---|---|---|---|
-| Low-pass fo, range L (lp_fo_L) | >= 28 and <= 52 Hz | 35.06 | 45.74 | tt, ss_cold, ff_hot | extracted DDA and TA, schematic bias | met |
-| Low-pass fo, range H (lp_fo_H) | >= 224 and <= 416 Hz | 264.6 | 362.4 | tt, ss_cold, ff_hot | extracted DDA and TA, schematic bias | met |
-| Low-pass Q, range L (lp_q_L) | >= 0.60095 and <= 0.81305 | 0.6763 | 0.6972 | tt, ss_cold, ff_hot | extracted DDA and TA, schematic bias | met |
-| Low-pass Q, range H (lp_q_H) | >= 0.60095 and <= 0.81305 | 0.71 | 0.7717 | tt, ss_cold, ff_hot | extracted DDA and TA, schematic bias | met |
-| fo(H)/fo(L) (fo_ratio) | >= 7.36 and <= 8.64 | 7.546 | 7.923 | tt, ss_cold, ff_hot | extracted DDA and TA, schematic bias | met |
-| fo(H)/fo(L) across mismatch at every corner, mean and 3 sigma (fo_ratio_mm) | >= 7.36 and <= 8.64 | 4.791 | 10.4 | tt, ss_cold, ff_hot, 3 sigma of the mismatch samples | extracted DDA and TA, schematic bias | open (pending) |
+| Low-pass fo, range L (lp_fo_L) | >= 28, <= 52 Hz | 35.06 | 45.74 | tt, ss_cold, ff_hot | extracted DDA and TA, schematic bias | met |
+| Low-pass fo, range H (lp_fo_H) | >= 224, <= 416 Hz | 264.6 | 362.4 | tt, ss_cold, ff_hot | extracted DDA and TA, schematic bias | met |
+| Low-pass Q, range L (lp_q_L) | >= 0.60095, <= 0.81305 | 0.6763 | 0.6972 | tt, ss_cold, ff_hot | extracted DDA and TA, schematic bias | met |
+| Low-pass Q, range H (lp_q_H) | >= 0.60095, <= 0.81305 | 0.71 | 0.7717 | tt, ss_cold, ff_hot | extracted DDA and TA, schematic bias | met |
+| fo(H)/fo(L) (fo_ratio) | >= 7.36, <= 8.64 | 7.546 | 7.923 | tt, ss_cold, ff_hot | extracted DDA and TA, schematic bias | met |
+| fo(H)/fo(L) across mismatch at every corner, mean and 3 sigma (fo_ratio_mm) | >= 7.36, <= 8.64 | 4.791 | 10.4 | tt, ss_cold, ff_hot, 3 sigma of the mismatch samples | extracted DDA and TA, schematic bias | open (pending) |
 | DDA open-loop gain, next stage as load (dda_gain) | >= 66 dB | 71.55 | 78.05 | tt, ss_cold, ff_hot | extracted DDA and TA, schematic bias | met |
 | DDA phase margin, next stage as load (dda_pm) | >= 45 deg | 52.43 | 79.43 | tt, ss_cold, ff_hot | extracted DDA and TA, schematic bias | met |
 | Least phase margin of the three DDA loops in the filter (loop_pm) | >= 45 deg | 48.46 | 75.13 | tt, ss_cold, ff_hot | extracted DDA and TA, schematic bias | met |
@@ -82,8 +82,8 @@ Stretch rows, printed and gating nothing:
 
 | row | limit | least | greatest | corners | from | status |
 |---|---|---|---|---|---|---|
-| Dynamic range, range H (dr) | >= 50 dB | 62.89 | 62.89 | tt | model, with transistor noise | stretch, met |
-| Low-pass output offset, untrimmed, mean and 3 sigma (lp_offset) | >= -10 and <= 10 mV | -62.59 | 67.57 | tt, 3 sigma of the mismatch samples | extracted DDA and TA, schematic bias | stretch, missed |
+| Dynamic range, range H (dr) | >= 50 dB (stretch) | 62.89 | 62.89 | tt | model, with transistor noise | stretch, met |
+| Low-pass output offset, untrimmed, mean and 3 sigma (lp_offset) | >= -10, <= 10 mV (stretch) | -62.59 | 67.57 | tt, 3 sigma of the mismatch samples | extracted DDA and TA, schematic bias | stretch, missed |
 
 ## Further figures
 
@@ -91,12 +91,12 @@ These are the project's own rows, beyond the specification's.
 
 | row | limit | least | greatest | from | status |
 |---|---|---|---|---|---|
-| fo(H)/fo(L) of the real-number model fitted at the corner, the specification's 8.0 within 8 % | >= 7.36 and <= 8.64 | 7.59 | 7.971 | model | met |
-| Low-pass fo, range L, typical | >= 28 and <= 52 Hz | 39.83 | 39.83 | extracted DDA and TA, schematic bias | met |
-| Low-pass fo, range H, typical | >= 224 and <= 416 Hz | 310.5 | 310.5 | extracted DDA and TA, schematic bias | met |
-| Low-pass Q, range L, typical | >= 0.60095 and <= 0.81305 | 0.6774 | 0.6774 | extracted DDA and TA, schematic bias | met |
-| Low-pass Q, range H, typical | >= 0.60095 and <= 0.81305 | 0.71 | 0.71 | extracted DDA and TA, schematic bias | met |
-| fo(H)/fo(L), typical | >= 7.36 and <= 8.64 | 7.795 | 7.795 | extracted DDA and TA, schematic bias | met |
+| fo(H)/fo(L) of the real-number model fitted at the corner, the specification's 8.0 within 8 % | >= 7.36, <= 8.64 | 7.59 | 7.971 | model | met |
+| Low-pass fo, range L, typical | >= 28, <= 52 Hz | 39.83 | 39.83 | extracted DDA and TA, schematic bias | met |
+| Low-pass fo, range H, typical | >= 224, <= 416 Hz | 310.5 | 310.5 | extracted DDA and TA, schematic bias | met |
+| Low-pass Q, range L, typical | >= 0.60095, <= 0.81305 | 0.6774 | 0.6774 | extracted DDA and TA, schematic bias | met |
+| Low-pass Q, range H, typical | >= 0.60095, <= 0.81305 | 0.71 | 0.71 | extracted DDA and TA, schematic bias | met |
+| fo(H)/fo(L), typical | >= 7.36, <= 8.64 | 7.795 | 7.795 | extracted DDA and TA, schematic bias | met |
 | LP attenuation at 20 fo against its pass band, range L (ideal second order: 52 dB) | >= 45 dB | 53.06 | 55.67 | extracted DDA and TA, schematic bias | met |
 | LP attenuation at 20 fo against its pass band, range H (ideal second order: 52 dB) | >= 45 dB | 54.7 | 65.43 | extracted DDA and TA, schematic bias | met |
 | In-band divider ratio from FB to the MI-MOST bulk | >= 0.3 | 0.5504 | 0.7667 | extracted DDA and TA, schematic bias | met |
@@ -109,7 +109,7 @@ These are the project's own rows, beyond the specification's.
 | DDA open-loop gain with Y1 60 mV below mid-supply, the specification's 66 dB | >= 66 dB | 79.75 | 79.75 | extracted DDA and TA, schematic bias | met |
 | VDD less the higher MI-MOST bulk at the operating point, at least 4 UT | >= 94 mV | 33.68 | 33.68 | extracted DDA and TA, schematic bias | open (pending) |
 | Largest move of a bulk, W, LP or integrator node when gmin falls from 1e-15 to 1e-16 S | <= 1 mV | 8.184e-05 | 0.0008699 | extracted DDA and TA, schematic bias | met |
-| LP operating point against mid-supply, nominal devices | >= -50 and <= 50 mV | -3.273 | 0.2321 | extracted DDA and TA, schematic bias | met |
+| LP operating point against mid-supply, nominal devices | >= -50, <= 50 mV | -3.273 | 0.2321 | extracted DDA and TA, schematic bias | met |
 | VDD less the IREF pin, so that the reference source keeps its compliance | >= 0.1 V | 0.2122 | 0.418 | extracted DDA and TA, schematic bias | met |
 | VSD of the ISET1 tail, range H | >= 0.1 V | 0.1006 | 0.3474 | extracted DDA and TA, schematic bias | met |
 | VSD of the ISET2 tail, range H | >= 0.1 V | 0.1063 | 0.3545 | extracted DDA and TA, schematic bias | met |
@@ -121,18 +121,18 @@ These are the project's own rows, beyond the specification's.
 | Phase margin of each DDA in the filter, ff at 70 C and 0.55 V, the design's margin over 45 deg | >= 50 deg | 55.42 | 55.42 | extracted DDA and TA, schematic bias | met |
 | DDA open-loop gain, ff at 70 C and 0.55 V, the design's margin over 66 dB | >= 69 dB | 68.82 | 68.82 | extracted DDA and TA, schematic bias | open (pending) |
 | Low-pass THD, 80 mVpp at 5 Hz, range L, ff at 0 C and 0.66 V | <= 1.5 % | 1.272 | 1.272 | extracted DDA and TA, schematic bias | met |
-| Low-pass Q, range L, across mismatch, mean and 3 sigma | >= 0.60095 and <= 0.81305 | 0.3549 | 1.063 | extracted DDA and TA, schematic bias | open (pending) |
-| Low-pass Q, range H, across mismatch, mean and 3 sigma | >= 0.60095 and <= 0.81305 | 0.2476 | 1.296 | extracted DDA and TA, schematic bias | open (pending) |
+| Low-pass Q, range L, across mismatch, mean and 3 sigma | >= 0.60095, <= 0.81305 | 0.3549 | 1.063 | extracted DDA and TA, schematic bias | open (pending) |
+| Low-pass Q, range H, across mismatch, mean and 3 sigma | >= 0.60095, <= 0.81305 | 0.2476 | 1.296 | extracted DDA and TA, schematic bias | open (pending) |
 | Least damping of the ringing after a 10 nA, 5 us pulse into each DDA output, both ranges | >= 0.4 | 0.4471 | 0.7797 | extracted DDA and TA, schematic bias | met |
 | Damping of the LP answer to a 10 mV step on IN, from its overshoot, worse range | >= 0.4 | 0.7543 | 0.7797 | extracted DDA and TA, schematic bias | met |
-| |BP| at fo, range L | >= -0.5 and <= 0.5 dB | 0.4116 | 0.7919 | extracted DDA and TA, schematic bias | open (pending) |
-| |BP| at fo, range H | >= -0.5 and <= 0.5 dB | 0.8398 | 1.642 | extracted DDA and TA, schematic bias | open (pending) |
-| |HP| at 10 fo, range L | >= -0.5 and <= 0.5 dB | 0.6945 | 1.007 | extracted DDA and TA, schematic bias | open (pending) |
-| |HP| at 10 fo, range H | >= -0.5 and <= 0.5 dB | 0.06574 | 2.986 | extracted DDA and TA, schematic bias | open (pending) |
+| |BP| at fo, range L | >= -0.5, <= 0.5 dB | 0.4116 | 0.7919 | extracted DDA and TA, schematic bias | open (pending) |
+| |BP| at fo, range H | >= -0.5, <= 0.5 dB | 0.8398 | 1.642 | extracted DDA and TA, schematic bias | open (pending) |
+| |HP| at 10 fo, range L | >= -0.5, <= 0.5 dB | 0.6945 | 1.007 | extracted DDA and TA, schematic bias | open (pending) |
+| |HP| at 10 fo, range H | >= -0.5, <= 0.5 dB | 0.06574 | 2.986 | extracted DDA and TA, schematic bias | open (pending) |
 | TA transconductance lag at 40 Hz, range L, second integrator with its loads | <= 3 deg | 1.742 | 2.771 | extracted DDA and TA, schematic bias | met |
 | TA transconductance lag at 320 Hz, range H, second integrator with its loads | <= 3 deg | 2.13 | 3.042 | extracted DDA and TA, schematic bias | open (pending) |
-| fo follows IREF, range L: d ln fo / d ln IREF from 0.5 to 2 IREF0 | >= 0.9 and <= 1.1 | 0.9794 | 0.9794 | extracted DDA and TA, schematic bias | met |
-| fo follows IREF, range H: d ln fo / d ln IREF from 0.5 to 2 IREF0 | >= 0.9 and <= 1.1 | 0.9716 | 0.9716 | extracted DDA and TA, schematic bias | met |
+| fo follows IREF, range L: d ln fo / d ln IREF from 0.5 to 2 IREF0 | >= 0.9, <= 1.1 | 0.9794 | 0.9794 | extracted DDA and TA, schematic bias | met |
+| fo follows IREF, range H: d ln fo / d ln IREF from 0.5 to 2 IREF0 | >= 0.9, <= 1.1 | 0.9716 | 0.9716 | extracted DDA and TA, schematic bias | met |
 | ISET1 and ISET2 within 1 % of final after the RANGE pin goes to H; ten envelope time constants at the lowest fo_H allowed | <= 10 ms | 3.652 | 6.142 | extracted DDA and TA, schematic bias | met |
 | ISET1 and ISET2 within 1 % of final after the RANGE pin goes to L; a quarter of range L's ten envelope time constants | <= 20 ms | 2.785 | 11.21 | extracted DDA and TA, schematic bias | met |
 | Largest LP departure from its steady response in the new range after either change, at most the 40 mV input amplitude | <= 40 mV | 5.974 | 25.46 | extracted DDA and TA, schematic bias | met |
