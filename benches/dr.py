@@ -9,7 +9,9 @@ import post_noise
 
 FREQ_HZ = 20.0
 THD_LIMIT_PCT = 1.0
-AMPLITUDES_V = np.geomspace(0.01, 0.29, 17)
+SMALLEST_V = 0.01
+RAIL_GAP_V = 0.01
+POINTS = 17
 SETTLE_PERIODS = 2
 RECORD_PERIODS = 3
 THD_PERIODS = 2
@@ -49,13 +51,17 @@ def fundamental_rms(t, v, f0, periods):
     return abs(phasor) / math.sqrt(2)
 
 
-def output_at_thd(rows, limit):
-    """LP rms where the THD first rises through limit, log-log between the two amplitudes about it."""
+def check_rows(rows):
     if len(rows) < 2:
         raise ValueError("fewer than two amplitudes")
     levels = [row[1] for row in rows]
     if any(b <= a for a, b in zip(levels, levels[1:])):
         raise ValueError("LP amplitude does not grow with the input")
+
+
+def output_at_thd(rows, limit):
+    """LP rms where the THD first rises through limit, log-log between the two amplitudes about it."""
+    check_rows(rows)
     for (_, low, thd_low), (_, high, thd_high) in zip(rows, rows[1:]):
         if thd_low <= limit < thd_high:
             share = math.log(limit / thd_low) / math.log(thd_high / thd_low)
@@ -63,6 +69,18 @@ def output_at_thd(rows, limit):
     if rows[0][2] > limit:
         raise ValueError(f"THD is {rows[0][2]:.3g} % already at the smallest amplitude")
     raise ValueError(f"THD stays under {limit} % up to {rows[-1][0]:.3g} V: widen the amplitudes")
+
+
+def largest_output(rows, limit):
+    """LP rms at limit % THD, or at the largest amplitude if THD stays under it everywhere.
+
+    The largest amplitude takes IN to within RAIL_GAP_V of each rail, so a THD still under the limit
+    there leaves the supply, not distortion, to bound the output: the second value says so.
+    """
+    check_rows(rows)
+    if all(row[2] <= limit for row in rows):
+        return rows[-1][1], True
+    return output_at_thd(rows, limit), False
 
 
 def write_thd_table(path, rows):
@@ -85,21 +103,27 @@ def figures():
 
     # DISTORTION on the model
     parameters = model_fit.fitted_model(folder, header, netlist)
+    amplitudes = np.geomspace(SMALLEST_V, vcm - RAIL_GAP_V, POINTS)
     amplitude_path = os.path.join(folder, "dr_amplitudes.txt")
-    np.savetxt(amplitude_path, AMPLITUDES_V, fmt="%.9g")
+    np.savetxt(amplitude_path, amplitudes, fmt="%.9g")
     record = os.path.join(folder, "dr_sine.txt")
     model_fit.run_icarus(folder, "dr_sine", os.path.join(model_fit.ROOT, "benches", "model_sine_tb.sv"),
                          model_fit.fit_macro(parameters, vcm),
                          [f"+range={RANGE_H}", f"+freq_hz={FREQ_HZ}",
                           f"+settle_periods={SETTLE_PERIODS}", f"+record_periods={RECORD_PERIODS}",
                           f"+decimate={DECIMATE}", f"+amplitudes={amplitude_path}", f"+out={record}"])
-    rows = thd_table(record, AMPLITUDES_V)
+    rows = thd_table(record, amplitudes)
     write_thd_table(os.path.join(folder, "dr_thd.txt"), rows)
-    largest = output_at_thd(rows, THD_LIMIT_PCT)
+    largest, bounded = largest_output(rows, THD_LIMIT_PCT)
+    if bounded:
+        print(f"dr: THD stays under {THD_LIMIT_PCT} % up to {amplitudes[-1]:.3g} V, IN "
+              f"{1e3 * RAIL_GAP_V:.0f} mV from each rail: dr_db is bounded by the supply, a lower "
+              f"bound", flush=True)
     return {
         "dr_db": 20 * math.log10(largest / noise),
         "lp_max_mvrms": 1e3 * largest,
         "lp_noise_uvrms": 1e6 * noise,
+        "dr_supply_bound": 1.0 if bounded else 0.0,
     }
 
 

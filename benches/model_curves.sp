@@ -40,7 +40,7 @@ let ta1 = i(vo1)
 let ta2 = i(vo2)
 wrdata model_ta_h.txt ta1 ta2
 
-* TA2 OUTPUT COMPLIANCE: fully steered each way, its output swept from rail to rail
+* TA2 OUTPUT COMPLIANCE: steered by +-0.1 V each way, its output swept from rail to rail
 alter vd dc = 0.1
 dc vo2 -0.28 0.28 0.04
 let source = i(vo2)

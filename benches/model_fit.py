@@ -3,9 +3,10 @@ import os
 import re
 import subprocess
 import sys
+import warnings
 
 import numpy as np
-from scipy.optimize import curve_fit
+from scipy.optimize import OptimizeWarning, curve_fit
 
 import measure
 import post_ac
@@ -100,10 +101,14 @@ def fit_tanh(v, i):
         raise ValueError("the TA curve is flat")
 
     # Currents of nanoamperes are scaled to one, so that the fit's tolerances apply.
-    guess = (gm0 / span, max(span / gm0, 1e-3), v[centre], (np.max(i) + np.min(i)) / 2 / span)
+    # A centre of 1e-17 V, as ngspice writes a sweep's zero, would freeze the offset's step size.
+    guess = (gm0 / span, max(span / gm0, 1e-3), round(float(v[centre]), 9),
+             (np.max(i) + np.min(i)) / 2 / span)
     try:
-        values, _ = curve_fit(tanh_curve, v, i / span, p0=guess, maxfev=20000)
-    except RuntimeError as error:
+        with warnings.catch_warnings():
+            warnings.simplefilter("error", OptimizeWarning)
+            values, _ = curve_fit(tanh_curve, v, i / span, p0=guess, maxfev=20000)
+    except (RuntimeError, OptimizeWarning) as error:
         raise ValueError(f"tanh fit failed: {error}") from None
     values[0] *= span
     values[3] *= span
@@ -148,11 +153,19 @@ def fit_bulk_split(u, w, vcm):
     return [float(term) for term in solution[2:]], float(np.max(np.abs(d)))
 
 
+COMPLIANCE_REACH = 1.4
+
+
+def compliance_curve(headroom, current, scale, conductance, middle):
+    return current * (1 - np.exp(-headroom / scale)) + conductance * (headroom - middle)
+
+
 def fit_compliance(headroom, current, middle):
     """Scale S of a TA output current that falls as 1 - exp(-headroom / S) towards a rail.
 
-    Currents are taken against the one at mid-supply (headroom middle), on the rail's side of it;
-    points within 2 % of that carry no information and are left out.
+    The curve from the rail to a little past mid-supply is fitted as I (1 - exp(-headroom / S)) +
+    g (headroom - middle): the linear part is the output conductance, which the model applies at its
+    integrating node, so it must not be counted in S as well.
     """
     headroom, current = measure.check_axis(headroom, current, "headroom")
     if not headroom[0] > 0 or not headroom[0] < middle <= headroom[-1]:
@@ -162,17 +175,30 @@ def fit_compliance(headroom, current, middle):
     if not reference > 0:
         raise ValueError(f"TA output current {reference:.3g} A at mid-supply: wrong sign")
     side = headroom < middle
-    share = current[side] / reference
-    near = (share < 0.98) & (share > 0)
-    if np.count_nonzero(near) < 2:
+    if np.count_nonzero(current[side] < 0.98 * reference) < 2:
         raise ValueError("fewer than two points where the TA output current falls")
-    level = headroom[side][near]
 
-    # The current at mid-supply has itself fallen by exp(-middle / S): a few rounds take it out.
-    scale = middle
-    for _ in range(5):
-        decay = -np.log(1 - np.minimum(share[near] * (1 - math.exp(-middle / scale)), 1 - 1e-12))
-        scale = float(np.sum(level ** 2) / np.sum(level * decay))
+    # Only the rail's half and a little past mid-supply: towards the other rail the other side of
+    # the TA leaves its range, which is not this curve's.
+    kept = headroom <= COMPLIANCE_REACH * middle
+    headroom, current = headroom[kept], current[kept]
+    beyond = headroom >= middle
+    slope = (float(np.polyfit(headroom[beyond], current[beyond], 1)[0])
+             if np.count_nonzero(beyond) > 1 else 0.0)
+
+    # Currents are scaled to one, so that the fit's tolerances apply.
+    guess = (1.0, middle / 6, slope / reference)
+    try:
+        values, _ = curve_fit(lambda h, i, scale, g: compliance_curve(h, i, scale, g, middle),
+                              headroom, current / reference, p0=guess, maxfev=20000)
+    except RuntimeError as error:
+        raise ValueError(f"compliance fit failed: {error}") from None
+    level, scale, _ = (float(value) for value in values)
+    if not (level > 0 and 0 < scale < middle):
+        raise ValueError(f"compliance fit gave a current of {level:.3g} and S = {scale:.3g} V")
+    residual = np.max(np.abs(compliance_curve(headroom, *values, middle) - current / reference))
+    if residual > 0.1 * level:
+        raise ValueError(f"compliance fit misses the curve by {100 * residual / level:.1f} %")
     return scale
 
 
@@ -196,6 +222,9 @@ def follower_pole_hz(freq, h, a0, f, weight=1.0):
 
 def input_weight(freq, h, a0):
     """Weight k of a DDA input whose closed-loop gain at 1 Hz is k A0/(1 + A0)."""
+    freq, h = measure.check_point(freq, h, 1.0)
+    if not float(np.interp(0.0, np.log(freq), h.real)) > 0:
+        raise ValueError("DDA input gain at 1 Hz is inverted")
     return measure.magnitude_at(freq, h, 1.0) * (1 + a0) / a0
 
 
@@ -211,7 +240,7 @@ def node_admittance(freq, y, f):
 
 
 def block_parameters(folder):
-    """Every model parameter from the block benches' records."""
+    """Every fitted model parameter from the block benches' records."""
     fit = {}
     followers = {}
     loops = []

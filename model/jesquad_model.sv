@@ -1,4 +1,4 @@
-// Real-number model of the jesquad biquad: three DDA summing nodes, two bias-following TAs, C1eff and C2eff.
+// Real-number model of the jesquad biquad: three DDA summing nodes, two TAs following IREF and RANGE, C1eff and C2eff.
 `timescale 1ns/1ps
 module jesquad_model #(
   // Defaults: the tt fit of `make model` on the extracted DDA and TA and the bias schematic
@@ -27,16 +27,16 @@ module jesquad_model #(
   parameter real GM1_H_S = 2.22e-08,
   parameter real GM2_L_S = 2.2584e-09,
   parameter real GM2_H_S = 1.7625e-08,
-  parameter real VLIN1_L_V = 0.15585,    // tanh linear range
-  parameter real VLIN1_H_V = 0.15671,
-  parameter real VLIN2_L_V = 0.1557,
-  parameter real VLIN2_H_V = 0.15654,
+  parameter real VLIN1_L_V = 0.15567,    // tanh linear range
+  parameter real VLIN1_H_V = 0.15651,
+  parameter real VLIN2_L_V = 0.15552,
+  parameter real VLIN2_H_V = 0.15634,
   parameter real FP_TA1_L_HZ = 990.67,   // internal pole
   parameter real FP_TA1_H_HZ = 7244,
   parameter real FP_TA2_L_HZ = 789.11,
   parameter real FP_TA2_H_HZ = 5792.4,
-  parameter real TA_S_HI_V = 0.045777,   // output compliance: 1 - exp(-(VDD - vo) / S) sourcing,
-  parameter real TA_S_LO_V = 0.035341,   // 1 - exp(-vo / S) sinking, with VDD = 2 VCM
+  parameter real TA_S_HI_V = 0.039402,   // output compliance: 1 - exp(-(VDD - vo) / S) sourcing,
+  parameter real TA_S_LO_V = 0.030922,   // 1 - exp(-vo / S) sinking, with VDD = 2 VCM
 
   // INTEGRATING NODES: C1 or C2, TA output, next Y input, wires and load, at each range's fo
   parameter real C1EFF_L_F = 6.8434e-12,
@@ -47,6 +47,11 @@ module jesquad_model #(
   parameter real G1_H_S = 2.2683e-10,
   parameter real G2_L_S = 3.2218e-11,
   parameter real G2_H_S = 3.0476e-10,
+
+  // REFERENCE: IREF over the fitted corner's IREF; the TAs run in weak inversion, so their gm,
+  // output conductance and internal poles follow it in proportion (sweep bench: fo goes as
+  // IREF^0.97-0.98)
+  parameter real IREF_SCALE = 1.0,
 
   // BIAS LAG after a range change: the mode bench's ISET times to 1 % of final at ss_cold, the
   // slowest corner (6.14 ms to H, 11.21 ms to L), as first-order lags over the 1:8 step
@@ -131,16 +136,16 @@ module jesquad_model #(
       share = (range === 1'b1) ? 1.0 : 0.0;
     started = 1'b1;
 
-    gm1 = between(GM1_L_S, GM1_H_S, share);
-    gm2 = between(GM2_L_S, GM2_H_S, share);
+    gm1 = IREF_SCALE * between(GM1_L_S, GM1_H_S, share);
+    gm2 = IREF_SCALE * between(GM2_L_S, GM2_H_S, share);
     vlin1 = between(VLIN1_L_V, VLIN1_H_V, share);
     vlin2 = between(VLIN2_L_V, VLIN2_H_V, share);
-    fta1 = between(FP_TA1_L_HZ, FP_TA1_H_HZ, share);
-    fta2 = between(FP_TA2_L_HZ, FP_TA2_H_HZ, share);
+    fta1 = IREF_SCALE * between(FP_TA1_L_HZ, FP_TA1_H_HZ, share);
+    fta2 = IREF_SCALE * between(FP_TA2_L_HZ, FP_TA2_H_HZ, share);
     c1 = between(C1EFF_L_F, C1EFF_H_F, share);
     c2 = between(C2EFF_L_F, C2EFF_H_F, share);
-    g1 = between(G1_L_S, G1_H_S, share);
-    g2 = between(G2_L_S, G2_H_S, share);
+    g1 = IREF_SCALE * between(G1_L_S, G1_H_S, share);
+    g2 = IREF_SCALE * between(G2_L_S, G2_H_S, share);
 
     // SUMMING NODES
     w3 = dda(w3, VCM, vo5, VCM, 1.0, K_DDA3_Y2, 1.0, DECAY3);              // W3 = 2 VCM - LP

@@ -69,6 +69,18 @@ def test_output_at_thd_refuses_what_does_not_cross():
         dr.output_at_thd([(0.01, 0.02, 0.5), (0.02, 0.01, 2.0)], 1.0)
 
 
+def test_largest_output_at_the_limit_or_at_the_supply():
+    rows = [(0.01, 0.01, 0.25), (0.02, 0.02, 0.5), (0.04, 0.04, 2.0)]
+    assert dr.largest_output(rows, 1.0) == (pytest.approx(math.sqrt(0.02 * 0.04), rel=1e-9), False)
+    # under the limit everywhere: the largest output, marked as bounded by the supply
+    assert dr.largest_output(rows[:2], 1.0) == (0.02, True)
+    # over the limit in the middle only: the first crossing counts
+    rows = [(0.01, 0.01, 0.5), (0.02, 0.02, 2.0), (0.04, 0.04, 0.8)]
+    assert dr.largest_output(rows, 1.0)[1] is False
+    with pytest.raises(ValueError, match="grow"):
+        dr.largest_output([(0.01, 0.02, 0.5), (0.02, 0.01, 0.6)], 1.0)
+
+
 def test_model_table(tmp_path):
     for number, corner in enumerate(model_table.CORNERS):
         folder = tmp_path / "spec" / "model" / corner

@@ -103,6 +103,16 @@ def test_tanh_fit_finds_slope_and_range(gm, vlin):
     assert v0 == pytest.approx(0.01, abs=1e-4)
 
 
+def test_tanh_fit_moves_its_offset_from_a_sweep_zero():
+    # ngspice writes the sweep's zero as about 1e-17 V; a coarse sweep puts the steepest point there
+    v = np.linspace(-0.2, 0.2, 11)
+    v[5] = 1.3877787808e-17
+    i = 2e-8 * 0.16 * np.tanh((v - 0.01) / 0.16)
+    found_gm, found_vlin, v0, _ = model_fit.fit_tanh(v, i)
+    assert v0 == pytest.approx(0.01, abs=1e-4)
+    assert found_vlin == pytest.approx(0.16, rel=1e-3)
+
+
 def test_tanh_fit_refuses_inverted_or_short_curves():
     v = np.linspace(-0.2, 0.2, 41)
     with pytest.raises(ValueError, match="inverted"):
@@ -144,6 +154,14 @@ def test_compliance_scale_and_refusals():
         model_fit.fit_compliance(headroom[:5], current[:5], 0.3)
 
 
+@pytest.mark.parametrize("scale", [0.03, 0.05, 0.1])
+def test_compliance_less_the_output_conductance(scale):
+    # the linear slope belongs to the integrating node's conductance, not to the compliance
+    headroom = np.linspace(0.02, 0.58, 15)
+    current = 1.6e-9 * (1 - np.exp(-headroom / scale)) + 3e-10 * (headroom - 0.3)
+    assert model_fit.fit_compliance(headroom, current, 0.3) == pytest.approx(scale, rel=0.02)
+
+
 def test_pole_from_lag():
     h = 1 / (1 + 1j * FREQ / 5000.0)
     assert model_fit.pole_from_lag_hz(FREQ, h, 320.0) == pytest.approx(5000.0, rel=2e-3)
@@ -157,6 +175,8 @@ def test_follower_pole_and_weight():
     assert model_fit.follower_pole_hz(FREQ, 1.05 * h, 3000.0, 320.0, 1.05) == \
         pytest.approx(2.0, rel=1e-3)
     assert model_fit.input_weight(FREQ, 1.05 * h, 3000.0) == pytest.approx(1.05, rel=1e-4)
+    with pytest.raises(ValueError, match="inverted"):
+        model_fit.input_weight(FREQ, -1.05 * h, 3000.0)
     with pytest.raises(ValueError, match="leads"):
         model_fit.follower_pole_hz(FREQ, np.conj(h), 3000.0, 320.0)
 
@@ -284,3 +304,30 @@ def test_bench_fails_without_its_corner(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "SIGNOFF_HEADER" in result.stderr
+
+
+def model_thd(folder, fit, amplitudes):
+    """THD of the model's LP at 20 Hz in range H, as the dr bench runs it."""
+    import dr
+    amplitude_path = folder / "amplitudes.txt"
+    np.savetxt(amplitude_path, amplitudes)
+    record = folder / "sine.txt"
+    model_fit.run_icarus(str(folder), "sine", str(ROOT / "benches" / "model_sine_tb.sv"),
+                         model_fit.fit_macro(fit, 0.3),
+                         ["+range=1", f"+freq_hz={dr.FREQ_HZ}", "+settle_periods=2",
+                          "+record_periods=3", "+decimate=10", f"+amplitudes={amplitude_path}",
+                          f"+out={record}"])
+    return [row[2] for row in dr.thd_table(str(record), amplitudes)]
+
+
+def test_model_distortion_comes_from_its_ta_curve(tmp_path):
+    # with the DDA split at zero, the TAs' tanh is the model's only curve at these amplitudes
+    gm, c1, c2 = 2.1e-9, 6e-12, 12e-12
+    amplitudes = [0.04, 0.16]
+    wide = model_thd(tmp_path, ideal_fit(gm, gm, c1, c2), amplitudes)
+    narrow_fit = ideal_fit(gm, gm, c1, c2)
+    for name in [key for key in narrow_fit if key.startswith("VLIN")]:
+        narrow_fit[name] = 0.01
+    narrow = model_thd(tmp_path, narrow_fit, amplitudes)
+    assert narrow[0] > 4 * wide[0]
+    assert narrow[1] > 2 * narrow[0]

@@ -334,11 +334,11 @@ the extracted DDA and TA with the bias schematic.
   0.59 % at 0.26 V, where the transistor filter's nodes would reach the rails. The split's second
   order cancels between DDA3 (LP against W3 on its second bulk) and DDA1 (W3 against IN on its
   first bulk), and nothing in the model bounded a swing. Fix: TA2's output, swept with its input
-  fully steered, gives the output compliance, a current that falls as 1 - exp(-headroom / S)
-  towards each rail (S = 46 mV sourcing and 35 mV sinking at tt); the DDA outputs are held inside
+  steered by +-0.1 V each way, gives the output compliance, a current that falls as 1 - exp(-headroom / S)
+  towards each rail (S = 39 mV sourcing and 31 mV sinking at tt, after the fix below); the DDA outputs are held inside
   the rails; and the split is fitted to fifth order over the summer's whole swing inside its rails.
-  The model's 1 % point at tt then lies at 191 mV rms of LP (about 0.28 V of input amplitude),
-  against 136.9 uV rms of integrated LP noise from the transistor .noise run: dr = 62.9 dB at tt
+  The model's 1 % point at tt then lies at 197 mV rms of LP (about 0.28 V of input amplitude),
+  against 136.9 uV rms of integrated LP noise from the transistor .noise run: dr = 63.2 dB at tt
   (`signoff sim signoff/jesquad.toml dr --corner tt`). The bulk followers'
   dynamics and the output stages of DDA1 and DDA2 enter the model only through the summer's static
   curve, so the DR figure is the model's, not a transistor measurement.
@@ -352,6 +352,21 @@ the extracted DDA and TA with the bias schematic.
   without it), so ss_cold catches it and tt alone does not. The row model_fo_ratio runs at every
   corner, and the model follows the transistors through the fault (fo error 0.34 % at tt, 0.33 %
   at ss_cold).
+
+- **Output conductance counted twice.** The compliance fit took the TA output current's slope
+  near mid-supply, which is the integrating node's conductance and already in the model as G, for
+  the start of the roll-off towards the rail, and stopped after five rounds whatever their change:
+  S read 46 and 35 mV at tt. The curve from the rail to 1.4 times mid-supply is now fitted as
+  I (1 - exp(-headroom / S)) + g (headroom - mid-supply), and S reads 39 and 31 mV. The model's 1 %
+  THD point moved from 191 to 197 mV rms (dr 62.9 to 63.2 dB at tt). Where THD stays under 1 % up to
+  an input 10 mV from each rail, the dr bench now says that the supply bounds the figure.
+- **A frozen offset in the TA fit.** ngspice writes a sweep's zero as about 1e-17 V; with that as the
+  starting offset the fit's step for it was about 1e-25 V, so the offset never moved and the linear
+  range took up its error. The guess is rounded to 1 nV, and a fit whose covariance can't be
+  estimated is refused.
+- **No IREF in the model.** gm, the output conductance and the TA poles followed RANGE alone. They
+  now scale with IREF_SCALE, IREF over the fitted corner's, as weak inversion gives them (the sweep
+  bench reads fo going as IREF^0.97-0.98).
 
 ## Benches
 
