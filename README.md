@@ -38,15 +38,15 @@ bias tree selects the 1:8 ratio of the TA tails with the range pin.
 | thd_L | <= 1.5 % | 0.4104 | 0.5751 | 0.2621 |
 | noise_H | <= 200 uV | 136.9 |  |  |
 | idd_H | <= 2.5 uA | 0.9546 |  |  |
-| model_fo | <= 5 % | 0.3382 | 0.3361 | 0.58 |
+| model_fo | <= 5 % | 0.3126 | 0.3112 | 0.4905 |
 | ctl_bench | <= 0 | 0 |  |  |
 | ctl_reset | <= 0 | 0 |  |  |
 | flow_violations | <= 0 | 0 |  |  |
 | flow_slack_slow | >= 0 ns | 0.3929 |  |  |
 | flow_slack_fast | >= 0 ns | 0.0979 |  |  |
-| dr | >= 50 dB (stretch) | 62.89 |  |  |
+| dr | >= 50 dB (stretch) | 63.17 |  |  |
 | lp_offset | >= -10, <= 10 mV (stretch) | -62.59..67.57 (3sigma of 30 samples) |  |  |
-| model_fo_ratio | >= 7.36, <= 8.64 | 7.814 | 7.59 | 7.971 |
+| model_fo_ratio | >= 7.36, <= 8.64 | 7.814 | 7.59 | 7.97 |
 | typ_fo_L | >= 28, <= 52 Hz | 39.83 |  |  |
 | typ_fo_H | >= 224, <= 416 Hz | 310.5 |  |  |
 | typ_q_L | >= 0.60095, <= 0.81305 | 0.6774 |  |  |
@@ -96,7 +96,7 @@ bias tree selects the 1:8 ratio of the TA tails with the range pin.
 | ready_margin | >= 0 ms | 7.079 | 6.554 | 9.335 |
 
 Figures come from the clean-clone CI run (`.ci/run`, which runs `make test` and with it `signoff run
-signoff/jesquad.toml`) at commit fdbd046. Every transistor row is simulated with the DDA and TA
+signoff/jesquad.toml`) at commit f9dc890. Every transistor row is simulated with the DDA and TA
 extracted from the drawn core (`layout/jesquad_ddta.tcl`, capacitance only, wells included) and the
 bias tree as a schematic; signoff's own report calls such rows "on the schematic" because the bias is
 not drawn. Model rows come from the real-number model fitted at that corner, and the controller's
@@ -127,12 +127,13 @@ at 0.55 V and 0 C with low R and C, ff at 0.66 V and 70 C with high R and C, a s
 that adds those two corners): Q reads 0.675-0.806 there, and the misses are the rows already missed at
 the three corners.
 
-A clean clone's `.ci/run` (commit fdbd046, empty HOME, 8 cores) took 1370 s after installing its
+A clean clone's `.ci/run` (commit f9dc890, empty HOME, 8 cores) took 1628 s after installing its
 Python packages; it ended with SIGNOFF PASS for `signoff/ddta_core.toml` and SIGNOFF OPEN for
 `signoff/jesquad.toml`, so the filter is not signed off. The three planted faults of the filter's
 configuration were caught there: the PPF1 slip by loop_pm (-83 to -95 deg), the settle count of the
 wrong range by ctl_bench (17 failures), and the missing ISET1 slice by model_fo_ratio (7.15 at
-ss_cold). The datasheet, `docs/datasheet.md`, was built from that run by `make datasheet`.
+ss_cold). The datasheet, `docs/datasheet.md`, was built from that run by `docs/make_datasheet.py`, which
+`make datasheet` runs.
 
 Rows that are missed are in `signoff/pending`, with their best figures and
 reasons. Design failures met so far are in `docs/design-notes.md`; the findings of every design review
@@ -241,7 +242,7 @@ with a 5 % derate on cells and nets.
 | flow_slack_slow | >= 0 ns | 0.393 ns (hold, removal of the released reset; setup 24.4 us) |
 | flow_slack_fast | >= 0 ns | 0.098 ns (hold, removal of the released reset) |
 
-In that run the model settles within 1 % in 21.3 ms into range L and 3.2 ms into range H, so ready
+In the CI run the model settles within 1 % in 21.2 ms into range L and 3.2 ms into range H, so ready
 rises about 59 ms and 10 ms after LP has settled. The model's bias lags are those that the mode
 bench measures at ss_cold, the slowest corner.
 
@@ -265,7 +266,7 @@ analog clock would cost the extracted filter several timepoints a period.
 | LP within 1 % of the input amplitude, H to L | <= 80 ms | 14.9 | 16.6 | 10.1 |
 | ready after LP has settled | >= 0 ms | 7.1 | 6.6 | 9.3 |
 
-Figures are from the CI run at fdbd046. Most of the departure is the real difference between the two
+Figures are from the CI run at f9dc890. Most of the departure is the real difference between the two
 ranges' steady responses at 20 Hz. The settle counts in `rtl/jesquad_ctl.sv` come from these
 times at ss_cold with margin: 13 ms into range H (twice the measured change) and 80.4 ms into range
 L (ten envelope time constants at the lowest fo_L that the specification allows, 28 Hz). The start-up
@@ -276,19 +277,20 @@ ratio matching: fo_ratio_mm at tt reads 7.41-8.18, against 7.59-8.01 before (des
 
 `model/jesquad_model.sv` is the filter in SystemVerilog reals, run in Icarus: each DDA is a summing
 node with its input weights, finite gain and one pole, and the error of each bulk's follower split;
-each TA is gm(RANGE) with its internal pole, output conductance, tanh curve and output compliance; C1
-and C2 are the effective capacitances with the Y inputs' loading. The `model` bench fits these at each
+each TA is gm(IREF, RANGE) with its internal pole, output conductance, tanh curve and output
+compliance (IREF enters as IREF_SCALE, its ratio to the fitted corner's); C1 and C2 are the effective
+capacitances with the Y inputs' loading. The `model` bench fits these at each
 corner from block simulations of the DDA, TA and bias through the corner's netlist (the DDA and TA
 extracted), runs the model's response, and runs the transistor filter's AC in the same bench.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| model_fo, worse range (limit 5 %) | 0.34 % | 0.34 % | 0.58 % |
+| model_fo, worse range (limit 5 %) | 0.31 % | 0.31 % | 0.49 % |
 | model fo_ratio (own row, 7.36-8.64) | 7.81 | 7.59 | 7.97 |
 
 The `dr` bench reads the stretch row dr at tt on the model fitted there: LP reaches 1 % THD at
-20 Hz in range H at 191 mV rms, over 136.9 uV rms of LP noise from the transistors' `.noise` in the
-same bench, 62.9 dB. The model's large-signal limits are the TA's output compliance, the DDA outputs'
+20 Hz in range H at 197 mV rms, over 136.9 uV rms of LP noise from the transistors' `.noise` in the
+same bench, 63.2 dB. The model's large-signal limits are the TA's output compliance, the DDA outputs'
 rails and the summer's static curve, so the figure near the rails is the model's, not a transistor
 measurement. Its defaults are the tt fit of `make model`.
 

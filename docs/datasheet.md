@@ -12,7 +12,7 @@ output stage, followed by a bulk-driven transconductor. A PMOS bias tree switche
 transconductors' tails 1:8 with RANGE. A small controller (`rtl/jesquad_ctl.sv`) drives RANGE and
 tells the system when the outputs are valid.
 
-Every figure below comes from `signoff run signoff/jesquad.toml` (report version 1.6c, verdict OPEN) and `signoff run signoff/ddta_core.toml` (verdict PASS), at commit fdbd046. The DDA and TA are simulated as extracted from their
+Every figure below comes from `signoff run signoff/jesquad.toml` (report version 1.6c, verdict OPEN) and `signoff run signoff/ddta_core.toml` (verdict PASS), at commit f9dc890. The DDA and TA are simulated as extracted from their
 drawn layout and the bias tree as its schematic, unless a row says otherwise.
 
 ## Pins
@@ -71,7 +71,7 @@ mean + 3 sigma.
 | Low-pass THD, 80 mVpp at 5 Hz, range L (thd_L) | <= 1.5 % | 0.2621 | 0.5751 | tt, ss_cold, ff_hot | extracted DDA and TA, schematic bias | met |
 | Low-pass output noise 0.1 Hz-1 kHz, range H (noise_H) | <= 200 uV | 136.9 | 136.9 | tt | extracted DDA and TA, schematic bias | met |
 | Supply current, range H (idd_H) | <= 2.5 uA | 0.9546 | 0.9546 | tt | extracted DDA and TA, schematic bias | met |
-| Real-number model fo against the transistors, worse range (model_fo) | <= 5 % | 0.3361 | 0.58 | tt, ss_cold, ff_hot | model | met |
+| Real-number model fo against the transistors, worse range (model_fo) | <= 5 % | 0.3112 | 0.4905 | tt, ss_cold, ff_hot | model | met |
 | Controller bench failures (ctl_bench) | <= 0 | 0 | 0 | one run | logic, Icarus | met |
 | Unknown controller outputs after reset (ctl_reset) | <= 0 | 0 | 0 | one run | logic, Icarus | met |
 | Routing and DRC violations of the controller (flow_violations) | <= 0 | 0 | 0 | one run | layout, stock flow | met |
@@ -82,7 +82,7 @@ Stretch rows, printed and gating nothing:
 
 | row | limit | least | greatest | corners | from | status |
 |---|---|---|---|---|---|---|
-| Dynamic range, range H (dr) | >= 50 dB (stretch) | 62.89 | 62.89 | tt | model, with transistor noise | stretch, met |
+| Dynamic range, range H (dr) | >= 50 dB (stretch) | 63.17 | 63.17 | tt | model, with transistor noise | stretch, met |
 | Low-pass output offset, untrimmed, mean and 3 sigma (lp_offset) | >= -10, <= 10 mV (stretch) | -62.59 | 67.57 | tt, 3 sigma of the mismatch samples | extracted DDA and TA, schematic bias | stretch, missed |
 
 ## Further figures
@@ -91,7 +91,7 @@ These are the project's own rows, beyond the specification's.
 
 | row | limit | least | greatest | from | status |
 |---|---|---|---|---|---|
-| fo(H)/fo(L) of the real-number model fitted at the corner, the specification's 8.0 within 8 % | >= 7.36, <= 8.64 | 7.59 | 7.971 | model | met |
+| fo(H)/fo(L) of the real-number model fitted at the corner, the specification's 8.0 within 8 % | >= 7.36, <= 8.64 | 7.59 | 7.97 | model | met |
 | Low-pass fo, range L, typical | >= 28, <= 52 Hz | 39.83 | 39.83 | extracted DDA and TA, schematic bias | met |
 | Low-pass fo, range H, typical | >= 224, <= 416 Hz | 310.5 | 310.5 | extracted DDA and TA, schematic bias | met |
 | Low-pass Q, range L, typical | >= 0.60095, <= 0.81305 | 0.6774 | 0.6774 | extracted DDA and TA, schematic bias | met |
@@ -196,8 +196,7 @@ These rows stand on the project's pending list, each with its best figure:
 - `jesquad:spec:ta_phase_H`: 3.04 deg at ss_cold (2.13-2.63 elsewhere): the TA's internal poles sit near 21 fo, not 100 fo; the drawn TA's wiring adds to them (five attempts in the design notes)
 - `jesquad:spec:iset2_junction`: 1.034 % at ff_hot (iset1 0.80 %): the whole bulk-pin current of TA2's pair, source and drain junctions; a smaller pair or a larger IREF0 would lower it, but the ISET1 tail's VSD at ss_cold is already 100.6 mV against 100
 - `jesquad:spec:dda_bulk_headroom`: 33.7 mV at ss_cold against 94 (4 UT): the follower pairs set each bulk's level; more headroom needs stronger followers, which break the junction rule at ff_hot
-- `jesquad:spec:dda_pm_margin`: 52.4 deg at tt on the extracted core (53.2 ff_hot, 79.5 ss_cold; 57.5 at tt on the schematic with estimated loads): the locked dda_pm row (45 deg) is met; the bulk path's hand-over sits at the loop crossing and costs about 18 deg at tt
-- `jesquad:spec:loop_pm_margin`: 48.2 deg at tt on the extracted core (51.5 ff_hot, 75.0 ss_cold): as dda_pm_margin; the locked loop_pm row (45 deg) is met
+- `jesquad:spec:dda_pm_margin`: 52.4 deg at tt on the extracted core (53.0 ff_hot, 79.4 ss_cold; 57.5 at tt on the schematic with estimated loads): the locked dda_pm row (45 deg) is met; the bulk path's hand-over sits at the loop crossing and costs about 18 deg at tt
+- `jesquad:spec:loop_pm_margin`: 48.5 deg at tt on the extracted core (51.3 ff_hot, 75.1 ss_cold): as dda_pm_margin; the locked loop_pm row (45 deg) is met
 - `jesquad:spec:dda_gain_margin_fast_low`: 68.8 dB at ff, 70 C, 0.55 V against 69 (the locked 66 dB is met): the wider bulk-path mirrors cost 1 dB there
-- `datasheet`: docs/datasheet and its plots (make datasheet)
-- `lp_offset`: stretch row, printed and gating nothing: LP offset -59 to +51 mV at 3 sigma of 30 samples at tt against +-10 mV, untrimmed
+- `lp_offset`: stretch row, printed and gating nothing: LP offset -62.6 to +67.6 mV at 3 sigma of 30 samples at tt against +-10 mV, untrimmed (-59 to +51 mV before the range-change fix)

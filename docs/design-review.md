@@ -6,7 +6,7 @@ eight findings of the review of the first built circuit (R1-R8). Each names the 
 and its state. Open items are listed in `signoff/pending`.
 
 Unless a row says otherwise, figures come from `signoff sim signoff/jesquad.toml BENCH --corner
-tt,ss_cold,ff_hot` or from the clean-clone CI run at fdbd046, on the drawn DDA and TA leaves,
+tt,ss_cold,ff_hot` or from the clean-clone CI run at f9dc890, on the drawn DDA and TA leaves,
 extracted, with the bias tree as a schematic. The README's results come from that CI run.
 
 ## First review of the plan
@@ -18,7 +18,7 @@ extracted, with the bias tree as a schematic. The README's results come from tha
 | 3 | pfet_01v8 can't carry the budgeted currents at ss_cold. | high | IREF into an nfet_01v8_lvt diode; forward-biased pfet wells in the bias tree; every current-carrying pfet sized at ss_cold. | Rows iref_headroom, iset_vsd, iset2_vsd, ib_vsd (`dc`): least 0.1006 V (ISET1 at ss_cold). Handled, with no margin left. |
 | 4 | A fixed gate does not set a non-tailed pair's current. | high | The pair is diode-connected and sunk by nfet mirrors of IB, as in the technique's own DDA. | `dda` prints m1, m2 (rows dda_m1, dda_m2) and the gain at +-60 mV and +-100 mV of input. Handled for the pair's current; the input range at ss_cold is short (R3). |
 | 5 | A large pair collapses beta. | medium | Pair 36/0.18 with CB = 1 pF; the follower pairs also drive the bulk in band. | Row dda_beta_inband: 0.55-0.77. Handled. |
-| 6 | The Y inputs load C1 and C2. | medium | Q is set by ISET2:ISET1, never by C1 and C2; C1eff and C2eff measured (R4). | Rows lp_q_L, lp_q_H met at every corner; across mismatch open (R3). The model bench measures C1eff and C2eff from the node admittances at each range's fo (6.22-7.93 pF and 12.79-15.71 pF over the corners) and row model_fo reads 0.34-0.58 % in the CI run at fdbd046. |
+| 6 | The Y inputs load C1 and C2. | medium | Q is set by ISET2:ISET1, never by C1 and C2; C1eff and C2eff measured (R4). | Rows lp_q_L, lp_q_H met at every corner; across mismatch open (R3). The model bench measures C1eff and C2eff from the node admittances at each range's fo (6.22-7.93 pF and 12.79-15.71 pF over the corners) and row model_fo reads 0.31-0.49 % in the CI run at f9dc890. |
 | 7 | The noise budget leaves out the bulks and the TA. | high | The noise bench prints each block's share; sinks and loads sized for flicker noise. | Row noise_H: 137 uV at tt. Handled. |
 | 8 | Range switching and leakage break the 1:8 ratio. | high | Slices selected by their gates; nothing in series with ISET; the TA's gate level equal in both ranges. | Rows fo_ratio (7.56-7.93, met), fo_ratio_mm (missed at ss_cold, R8), iset1_junction and iset2_junction (now the whole bulk-pin current: 0.80 and 1.03 % at ff_hot, iset2 missed). Open. |
 | 9 | DDA delay shifts fo_H more than fo_L. | medium | Neither fix of the plan is in: the DDA loop crosses at 4-11 kHz and IB does not follow RANGE. | Rows fo_ratio, ta_phase_L, ta_phase_H; the `ddta` bench prints the whole DDTA's lag at fo. Open as a plan item; fo_ratio met at every corner. |
