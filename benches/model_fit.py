@@ -397,7 +397,7 @@ def write_parameters(folder, fit):
 
 
 def fitted_model(folder, header, netlist):
-    """Run the block decks at this corner and return the raw fit and the model's parameters."""
+    """Run the block decks at this corner, write the fitted parameters and return them."""
     for deck in ("model_curves", "model_blocks"):
         run_ngspice(folder, deck, compose_deck(os.path.join(ROOT, "benches", f"{deck}.sp"), header,
                                                netlist))

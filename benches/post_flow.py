@@ -45,7 +45,9 @@ def klayout_violations(lyrdb):
     if root.tag != "report-database" or root.find("categories") is None:
         raise SystemExit("post_flow: DRC database without categories")
     items = root.find("items")
-    return 0 if items is None else len(items.findall("item"))
+    if items is None:
+        raise SystemExit("post_flow: DRC database without items")
+    return len(items.findall("item"))
 
 
 # Design-rule, setup and hold counts that the flow's final report states.

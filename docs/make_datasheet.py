@@ -140,14 +140,14 @@ def source_of(row, records, drawn):
 ONE_RUN_BENCHES = ("ctl", "flow")
 
 
-def span_text(records):
+def span(records):
+    """Least and greatest value of a row's records, and where they were taken."""
     values = [record[1] for record in records]
-    low, high = min(values), max(values)
     places = {record[0].split(",")[0] for record in records}
     where = [corner for corner in CORNERS if corner in places] + sorted(places - set(CORNERS))
     samples = any("samples" in record[0] for record in records)
-    text = f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
-    return text, ", ".join(where) + (", 3 sigma of the mismatch samples" if samples else "")
+    return (f"{min(values):.4g}", f"{max(values):.4g}",
+            ", ".join(where) + (", 3 sigma of the mismatch samples" if samples else ""))
 
 
 def stretch_notes(report):
@@ -182,11 +182,9 @@ def spec_table(limits, values, items, drawn, pending_keys, stretch):
         records = values.get(row["name"], [])
         item = items.get(row["name"])
         if records:
-            span, where = span_text(records)
+            least, greatest, where = span(records)
             if row["figure"].split(".")[0] in ONE_RUN_BENCHES:
                 where = "one run"
-            least, _, greatest = span.partition(" to ")
-            greatest = greatest or least
         else:
             least = greatest = where = ""
         lines.append(f"| {row.get('about', row['name'])} ({row['name']}) | {limit_text(row)} | "
@@ -201,10 +199,9 @@ def own_table(config, values, items, drawn, pending_keys):
         records = values.get(row["name"], [])
         if not records:
             continue
-        span, _ = span_text(records)
-        least, _, greatest = span.partition(" to ")
+        least, greatest, _ = span(records)
         lines.append(f"| {row.get('about', row['name'])} | {limit_text(row)} | {least} | "
-                     f"{greatest or least} | {source_of(row, records, drawn)} | "
+                     f"{greatest} | {source_of(row, records, drawn)} | "
                      f"{status_text(items.get(row['name']), pending_keys)} |")
     return "\n".join(lines)
 

@@ -151,6 +151,15 @@ def test_garbled_drc_database_fails(tmp_path):
     assert status != 0
 
 
+def test_drc_database_without_items_fails(tmp_path):
+    work = work_folder(tmp_path)
+    text = report(work, "6_drc.lyrdb").read_text()
+    start, end = text.index(" <items>"), text.index("</items>") + len("</items>\n")
+    report(work, "6_drc.lyrdb").write_text(text[:start] + text[end:])
+    status, _, stderr = run_post(work)
+    assert status != 0 and "items" in stderr
+
+
 def test_metrics_without_a_check_fails(tmp_path):
     work = work_folder(tmp_path)
     metrics = log(work, "6_report.json")
