@@ -82,7 +82,7 @@ model: netlists layout venv
 datasheet: netlists layout venv cosim
 	@[ -f build/signoff/jesquad/report.json ] || signoff run $(CONFIG)
 	@[ -f build/signoff/ddta_core/report.json ] || signoff run signoff/ddta_core.toml
-	$(PYTHON) docs/make_datasheet.py
+	$(PYTHON) doc/make_datasheet.py
 
 test: netlists layout venv cosim
 	$(PYTHON) -m pytest -q tests

@@ -24,7 +24,7 @@ def core_layout(folder):
     return core
 
 
-def main(folder="build/layout", png="docs/ddta_core_layout.png"):
+def main(folder="build/layout", png="doc/ddta_core_layout.png"):
     view = lay.LayoutView()
     view.show_layout(core_layout(folder), False)
     view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),

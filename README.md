@@ -132,12 +132,12 @@ Python packages; it ended with SIGNOFF PASS for `signoff/ddta_core.toml` and SIG
 `signoff/jesquad.toml`, so the filter is not signed off. The three planted faults of the filter's
 configuration were caught there: the PPF1 slip by loop_pm (-83 to -95 deg), the settle count of the
 wrong range by ctl_bench (17 failures), and the missing ISET1 slice by model_fo_ratio (7.15 at
-ss_cold). The datasheet, `docs/datasheet.md`, was built from that run by `docs/make_datasheet.py`, which
+ss_cold). The datasheet, `doc/datasheet.md`, was built from that run by `doc/make_datasheet.py`, which
 `make datasheet` runs.
 
 Rows that are missed are in `signoff/pending`, with their best figures and
-reasons. Design failures met so far are in `docs/design-notes.md`; the findings of every design review
-and the runs that cover them are in `docs/design-review.md`.
+reasons. Design failures met so far are in `doc/design-notes.md`; the findings of every design review
+and the runs that cover them are in `doc/design_review.rst`.
 
 ## Bulk bias: a departure from the specification
 
@@ -158,7 +158,7 @@ across mismatch misses at ss_cold (`signoff/pending`).
 
 ## Drawn core
 
-![Drawn DDTA core: the DDA with its four CB and CC on the left, the TA on the right](docs/ddta_core_layout.png)
+![Drawn DDTA core: the DDA with its four CB and CC on the left, the TA on the right](doc/ddta_core_layout.png)
 
 One DDTA is drawn (`layout/jesquad_ddta.tcl`, Magic's device generators placed and wired by explicit
 coordinates): the DDA leaf with its four input capacitors and CC, and the TA leaf. The input pair is a
@@ -186,7 +186,7 @@ the extraction at the three corners. `make model` fits the real-number model
 (`model/jesquad_model.sv`) from the DDA, TA and bias at each of the three corners, runs it in Icarus
 and prints its fo and Q beside the transistor filter's. `make ctl` runs the controller's bench and
 reset test, and `make flow` takes the controller through the stock OpenROAD flow. `make datasheet`
-builds `docs/datasheet.md` and its plots from the latest `signoff run` reports, and runs the sign-off
+builds `doc/datasheet.md` and its plots from the latest `signoff run` reports, and runs the sign-off
 first where no report exists.
 
 ## Pins
@@ -316,4 +316,4 @@ pending list.
 | signoff/ | configurations (the filter, kind models; the drawn core, kind analog), locked limits, pending list |
 | tests/ | unit tests of the measurements, their inputs (cases/) and planted faults (faults/) |
 | model/ | SystemVerilog real-number model of the filter |
-| docs/ | datasheet and its generator, design notes, design review, layout plot and its script |
+| doc/ | datasheet and its generator, design notes, design review, layout plot and its script |
