@@ -158,3 +158,60 @@ transfer hands over from the followers to the capacitors (bulk_corner_hz): 231 H
      - high
      - Traced by class: the DDA core offsets move the integrator nodes, and the follower currents, exponential in those levels, move each bulk's hand-over corner, which at ss_cold lies between fo_L and fo_H. Five sizings of the followers, CB and the core's area were tried (design notes). A bulk path whose summing is the same in both ranges is an architecture change.
      - Row fo_ratio_mm at every corner: met at tt and ff_hot, missed at ss_cold (5.37-9.82 at 3 sigma). Open.
+
+Review of the first release and of the second bulk path
+-------------------------------------------------------
+
+The second bulk path (architecture section 7) was studied on schematic trials and is not built
+yet; the design notes hold each trial's figures. Rows named below run in CI and stand in
+``signoff/pending`` while missed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 40 40
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run, and state
+   * - R9
+     - No VCM tolerance at ss_cold: VCM 20 mV above mid-supply puts Q_H at 0.882.
+     - high
+     - Needs the second bulk path, whose servo sets the bulk level; not built. The benches take the VCM offset as a parameter (``vcmoff``) for the tolerance rows that come with it.
+     - Open. The datasheet states no VCM tolerance beyond VDD/2.
+   * - R10
+     - ready ignores the bias.
+     - high
+     - Bias-good detector and controller input, planned after the second bulk path.
+     - Open.
+   * - R11
+     - PPF1 is not in common centroid.
+     - medium
+     - Three splits into halves in a palindrome were tried; each moved a met row (dda_gain_p60, loop_pm at ff_hot, dda_pm_margin_fast_low), so the row stays as drawn and the layout script's comment now says it is not common centroid.
+     - ``layout/centroids.py`` reads the placed GDS; ``tests/test_centroids.py`` holds the input pair, PPF2 and the CB array within 0.1 um and lists PPF1 as a miss (6.4 to 44.5 um). Open.
+   * - R12
+     - The integrators' DC gain is about 70.
+     - medium
+     - Not yet fixed.
+     - Open.
+   * - B1
+     - A source follower cannot set the bulk level at both corners.
+     - high
+     - A servo on a replica network sets one current into every bulk. On trials the pfet sources either shunt the bulk (L = 0.15: weight 0.08-0.20) or starve (L = 1), and the servo's mirror leaks at ff_hot.
+     - Schematic trials of the DDA (design notes). Open.
+   * - B2
+     - The in-band weight falls from 0.77 to about 0.45.
+     - high
+     - With the resistors summing in band the weight is about 0.5 less the sources' shunt; the best trial read 0.47-0.49 at tt and ss_cold and 73.7-77.1 dB of gain.
+     - Schematic trials of the DDA. Open.
+   * - B3
+     - res_xhigh_po is noiseless in ngspice and loses its temperature coefficient.
+     - medium
+     - res_xhigh_po is the choice for its end capacitance (63 against 519 fF at tt), with its noise to be added on the bench side.
+     - Bench ``rb_check`` (one resistor of each kind, three corners): res_high_po 703 nV/rtHz against sqrt(4kTR) 703, res_xhigh_po 1.9 against 705; 30.0, 34.5 and 25.5 MOhm. Run.
+   * - B4
+     - A perfect bulk path still misses the ratio at ss_cold.
+     - high
+     - One reference for both ranges and the ratio centred at ss_cold, on trials of the bias tree (design notes).
+     - Open.

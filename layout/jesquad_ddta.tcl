@@ -505,9 +505,9 @@ set staged 0
 # The input quad is a cross-quad of split wells: each half of M1, M2, M7 and M8 has its own
 # n-well and ring, the halves of a device sit on a diagonal, so a linear gradient of threshold or
 # well doping in x or y reaches both sides of each pair equally; the dummies at the row ends give
-# every half the same neighbours. PPF1 is split into halves: the row reads M15 M5 M9 M10 M6 M16 and
-# back again, between dummies, so each pair's halves stand in ABBA order and every device of the row
-# has its centroid at the row's centre, where a linear gradient along the row cancels. The four CB are
+# every half the same neighbours. PPF1 (M5/M6 with M9/M10) is a row mirrored about its centre with
+# dummies at both ends; its devices are whole cells, so each pair's two devices stand apart and a
+# gradient along the row reaches them unequally (not common centroid). The four CB are
 # equal units in a 2x2 array with each bulk's pair on a diagonal, against an oxide gradient.
 # Each bulk's follower stacks share rows, away from the other bulk's.
 load jesquad_dda -force
@@ -524,12 +524,6 @@ proc m {inst kind sizename nets {flip 0} {extra {}}} {
     }
     return [mos $inst $kind $W $L $nf $nets $flip $extra]
 }
-# A half in a common-centroid row: half the fingers, or half the width of a one-finger device
-proc part {inst kind sizename nets} {
-    lassign [sz $sizename] W L nf
-    if {$nf == 1} {return [mos $inst $kind [expr {$W / 2.0}] $L 1 $nets]}
-    return [half $inst $kind $sizename $nets]
-}
 proc half {inst kind sizename nets} {
     lassign [sz $sizename] W L nf
     if {$nf % 2} {error "$sizename: a cross-quad half takes nf/2 fingers, so nf must be even"}
@@ -544,20 +538,14 @@ lappend rows [list \
     [m XM22 n XM22 {F IB VSS VSS}] \
     [m XM19 n XM19 {W X VSS VSS}]]
 lappend rows [list \
-    [part DN1 n XM5 {VSS VSS VSS VSS}] \
-    [part XM15A n XM15 {X C VSS VSS}] \
-    [part XM5A n XM5 {C C VSS VSS}] \
-    [part XM9A n XM9 {C D VSS VSS}] \
-    [part XM10A n XM10 {D C VSS VSS}] \
-    [part XM6A n XM6 {D D VSS VSS}] \
-    [part XM16A n XM16 {E D VSS VSS}] \
-    [part XM16B n XM16 {E D VSS VSS}] \
-    [part XM6B n XM6 {D D VSS VSS}] \
-    [part XM10B n XM10 {D C VSS VSS}] \
-    [part XM9B n XM9 {C D VSS VSS}] \
-    [part XM5B n XM5 {C C VSS VSS}] \
-    [part XM15B n XM15 {X C VSS VSS}] \
-    [part DN2 n XM6 {VSS VSS VSS VSS}]]
+    [m XM15 n XM15 {X C VSS VSS}] \
+    [m DN1 n XM5 {VSS VSS VSS VSS}] \
+    [m XM5 n XM5 {C C VSS VSS}] \
+    [m XM9 n XM9 {C D VSS VSS}] \
+    [m XM10 n XM10 {D C VSS VSS}] \
+    [m XM6 n XM6 {D D VSS VSS}] \
+    [m DN2 n XM6 {VSS VSS VSS VSS}] \
+    [m XM16 n XM16 {E D VSS VSS}]]
 lappend rows [list \
     [m XM11 p XM11 {C A VDD VDD}] \
     [m XM12 p XM12 {D B VDD VDD}] \

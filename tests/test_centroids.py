@@ -103,9 +103,26 @@ def test_missing_top_cell_fails(tmp_path):
         centroids.instance_centres(write(tmp_path, [("XM5A", 0, 0)]), "other")
 
 
-def test_drawn_dda_sets_coincide():
+PPF1_SETS = ("PPF1 diodes", "PPF1 cross pair", "PPF1 mirror")
+
+
+def drawn_spreads():
     path = os.path.join(ROOT, "build", "layout", "jesquad_dda.gds")
     result = centroids.spreads(centroids.instance_centres(path, "jesquad_dda"), centroids.DDA_SETS)
     assert set(result) == set(centroids.DDA_SETS)
-    for name, spread in result.items():
-        assert spread <= centroids.TOLERANCE_UM, f"{name}: centroids {spread:.3f} um apart"
+    return result
+
+
+def test_drawn_dda_sets_coincide():
+    for name, spread in drawn_spreads().items():
+        if name not in PPF1_SETS:
+            assert spread <= centroids.TOLERANCE_UM, f"{name}: centroids {spread:.3f} um apart"
+
+
+# Listed miss (signoff/pending, ppf1_common_centroid): PPF1 is drawn as a mirrored row of whole
+# devices, so its pairs' centroids lie apart
+@pytest.mark.xfail(strict=True, reason="PPF1 is not yet drawn in common centroid")
+def test_drawn_ppf1_in_common_centroid():
+    result = drawn_spreads()
+    for name in PPF1_SETS:
+        assert result[name] <= centroids.TOLERANCE_UM, f"{name}: centroids {result[name]:.3f} um apart"

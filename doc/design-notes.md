@@ -168,6 +168,64 @@ unless another run is named.
   66 dB, and 38.5 dB at +100 mV. The bulk level is set by the follower pairs, so the fix lies in
   the bulk path; the larger output resistance above took the +60 mV gain from 63.7 to 66.3 dB.
 
+## Second bulk path (design study, not yet built)
+
+The second bulk path of the architecture (each input to its bulk through CB and a matched poly
+resistor RB driven from a low-impedance copy of the input, the bulk level set by a servo) was taken
+as far as schematic trials. None of the trials below holds the DDA's rows at every corner, so the
+follower pairs stay in the built design. Figures come from `signoff sim signoff/jesquad.toml dda
+--schematic` on scratch copies of the DDA leaf, and from single-device decks with the kit's corner
+models.
+
+- **Followers cannot drive RB at ss_cold.** A source follower of either polarity, with its input at
+  VCM - 60 mV and 4 UT across its current source, needs VGS of at most 0.12 V at ss_cold. An
+  nfet_01v8_lvt 10/0.15 carries 35 pA at 0.15 V there (10/1: 46 pA), so a 10 nA follower needs
+  thousands of squares. A driver must be an amplifier in unity feedback.
+- **RB: res_xhigh_po.** One-resistor decks (bench `rb_check`), strips of about 30 MOhm: res_high_po
+  (0.35 x 30000 um) puts 519, 638 and 406 fF on each end at tt, ss_cold and ff_hot, res_xhigh_po
+  (0.35 x 4070 um) 63, 76 and 51 fF. Two res_high_po ends would take the capacitive weight from
+  about 0.45 to 0.32. res_high_po reads its full thermal noise (703 nV/rtHz at tt), res_xhigh_po
+  1.9 nV/rtHz against 705 (heads only) and keeps no temperature coefficient (30.0, 34.5 and
+  25.5 MOhm, the corner factor alone), so its noise must be added on the bench side.
+- **The hand-over lies near the loop crossing, not under fo_L.** 1/(2 pi (RB/2)(2CB + Cp)) is 3 to
+  5 kHz for 30 MOhm and 1 pF: in band the resistors sum, above it the capacitors. Since every
+  RB CB is equal, the weight moves only by the uncompensated Cp (about 0.50 to 0.45).
+- **The bulk current sources shunt the bulk.** The servo (a replica of one bulk's network at VCM,
+  an nfet pair of 1:36 area that holds the replica n UT ln 36 under VDD, and one pfet source per
+  bulk on its output VIS) feeds about 10 nA into each bulk. A source's output conductance acts
+  against 2/RB, so the weight falls by (bulk - S)/VA, about 0.16 V over the source's Early voltage.
+  pfet_01v8 at 0.12-0.14 V of VSD: VA 0.4-0.5 V at L = 0.15, 0.8-1.05 V at L = 0.25, 1.4 V at
+  L = 0.35, 2-2.2 V at L = 0.5; at ss_cold and full VSG a 10 um device carries 24 nA, 0.53 nA,
+  64 pA and 15 pA at those lengths. Trials:
+  - L = 0.15, W = 192, wells on the bulk they feed: weight 0.18, 0.20 and 0.08 (tt, ss_cold,
+    ff_hot), gain from a Y pin 63.4, 66.3 and 50.0 dB. The sources' own source-well junctions feed
+    the bulk at ff_hot, which then sits 43 mV under VDD whatever the servo does.
+  - L = 1: weight 0.43 and 0.49 at tt and ss_cold (73.4 and 77.2 dB), but the sources starve and the
+    bulks sit 288 and 272 mV under VDD.
+  - L = 0.25, W = 256, wells at VDD: weight 0.47 and 0.49, gain 73.7 and 77.1 dB, phase margin 76
+    and 78 deg at tt and ss_cold; at ff_hot weight 0.25 and 60.5 dB. The servo's output VIS cannot
+    fall under its pair's tail node (0.19 V at tt), so the sources get at most 0.4 V of VSG and the
+    bulks sit 234 mV under VDD at tt; at ff_hot the servo latches with its sources off, because the
+    comparator's 64/0.15 pfet mirror leaks 2.4 nA at zero VSG, as much as the tail.
+  Still to do: a servo output that swings to VSS, a comparator mirror that neither starves at
+  ss_cold nor leaks at ff_hot, and sources of about L = 0.25-0.35 with their wells at VDD.
+- **Integrator-node buffer.** BPC and LP may carry no DC current, so each needs a gate-input unity
+  amplifier that sinks the RB current (5-10 nA). Two trials on the schematic, with a plain 30 MOhm
+  load to a node at VDD - 5 UT (a buffer bench that is not kept):
+  - An nfet pair (50/1) with a 1 nA tail, a self-cascode pfet mirror and an nfet sink: DC gain
+    0.9953, 0.9949 and 0.982 (tt, ss_cold, ff_hot), 76-78 deg of margin, 15.9 nA at tt, 3 sigma
+    offset -12.6 to +9.8 mV, 72 uV rms input noise (0.1 Hz-1 kHz). Short at ff_hot: the mirror has
+    about 0.1 V of VSG there and the first stage loses its gain.
+  - A 480/0.15 nfet pair with a 4 nA tail and body-biased loads: DC gain 0.997-0.998 at every
+    corner, 63-67 deg, 15.8 nA at tt, 5.4 mV of offset at 3 sigma, 44-52 uV rms of noise, 265 fF on
+    its input. Its loads are pfet_01v8_lvt, which the device rules of this design do not allow, so
+    it is not taken.
+- **RB layout.** A trial row of the RB halves in a palindrome between dummies (res_xhigh_po 0.35,
+  ten-segment serpentines, each RB two halves in series) matched LVS with the trial schematic
+  (2 x 2037 um extracted for 4070 um drawn) and brought the DDA cell to 174 x 487 um. The first
+  routing put 15 fF between FB and BULK1, 1.5 % of CB in the wrong bulk; an empty track between
+  those nets halved it.
+
 ## TA
 
 - **Pair in triode.** With gates at VSS and a short pair the common source fell to the nfet diode
@@ -470,6 +528,22 @@ of cells with a metal1 routing channel between rows and metal2 trunks at the lef
   metal1 spacing, so it was dropped. What closed the row was the smaller pair (next entry), whose
   own drain junction and overlap are a large part of the D node: 2.60 and 2.84 deg at ss_cold,
   2.22 and 2.45 at tt, 1.59 and 1.96 at ff_hot.
+
+- **PPF1 in common centroid, not yet.** PPF1 is a row mirrored about its centre, whole devices on
+  either side, so its pairs' centroids lie 6 to 45 um apart (`layout/centroids.py` on the placed
+  GDS). Splitting M5, M6, M9, M10, M15 and M16 into halves in a palindrome between dummies puts every
+  centroid on the row's centre, but each split moved a row that was met
+  (`signoff sim signoff/jesquad.toml dda loop --corner tt,ss_cold,ff_hot`, extracted):
+  - Halves of half the width (1.5 and 0.9 um): the narrower fingers lower m1 at ss_cold from 0.588
+    to 0.543, and the gain with Y1 60 mV high at ss_cold falls from 66.8 to 64.8 dB (row
+    dda_gain_p60, at least 66).
+  - Halves of the whole width (twice the area): the gain returns (66.8 dB), but C and D carry twice
+    the gate area and loop_pm at ff_hot falls to 44.7 deg, under the specification's 45.
+  - Halves of 1.5 and 0.975 um, which restore m1: 66.5 dB and loop_pm 46.3 deg at ff_hot, but m1
+    reaches 0.777 at ff_hot and the DDA's margin at ff, 0.55 V falls from 58.1 to 54.4 deg (row
+    dda_pm_margin_fast_low, at least 55).
+  The split waits for the second bulk path, whose larger bulk headroom frees the gain at +60 mV that
+  the first split costs. The row stays as drawn, and the test of the placed GDS lists PPF1 as a miss.
 
 ## Range controller
 
