@@ -29,7 +29,7 @@ FIGURE_SIZE = (7.0, 3.6)
 PINS = [
     ("VDD", "supply", "0.55-0.66 V"),
     ("VSS", "ground", ""),
-    ("VCM", "input", "mid-supply, VDD/2, from the system; draws no DC current"),
+    ("VCM", "input", "mid-supply, VDD/2, from the system; draws no DC current; specified at VDD/2, with no tolerance stated yet"),
     ("IN", "input", "signal about VCM; the benches drive it through 10 kOhm"),
     ("IREF", "input", "PTAT reference current, sourced into the pin's NMOS diode (see below)"),
     ("RANGE", "input", "0 = range L (40 Hz), 1 = range H (320 Hz); CMOS levels at VDD, tolerant of 1.8 V"),

@@ -156,6 +156,13 @@ ff_hot on the extracted core); the capacitors sum above it. At ss_cold that corn
 two ranges' fo, so mismatch of the DDA moves range L's gains and not range H's. This is why the ratio
 across mismatch misses at ss_cold (`signoff/pending`).
 
+A second bulk path, in which every input reaches its bulk through a matched poly resistor and a
+servo sets the bulk level, has been taken through schematic trials but is not built. Its bulk current
+sources either shunt the bulk or starve at one corner or another, and no integrator-node buffer within
+this design's devices reached 0.5 % of unity gain at every corner. The trials' figures are in the
+design notes, and the bench `rb_check` compares the two candidate poly resistors at the three corners.
+Until that path is built the VCM pin has no stated tolerance: the filter is specified at VCM = VDD/2.
+
 ## Drawn core
 
 ![Drawn DDTA core: the DDA with its four CB and CC on the left, the TA on the right](doc/ddta_core_layout.png)
