@@ -164,24 +164,24 @@ C {devices/lab_pin.sym} 2420 -1070 0 0 {name=l109 sig_type=std_logic lab=IB3}
 C {devices/lab_pin.sym} 2380 -1100 0 0 {name=l110 sig_type=std_logic lab=GATE_IB}
 C {devices/lab_pin.sym} 2420 -1130 0 0 {name=l111 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2420 -1100 0 0 {name=l112 sig_type=std_logic lab=WELL}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -1800 0 0 {name=MPH L=0.875 W=5840 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -1770 0 0 {name=l201 sig_type=std_logic lab=GATE_HIGH}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -1800 0 0 {name=MPH L=0.875 W=17520 nf=96 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -1770 0 0 {name=l201 sig_type=std_logic lab=SINK_HIGH}
 C {devices/lab_pin.sym} -20 -1800 0 0 {name=l202 sig_type=std_logic lab=GATE_HIGH}
 C {devices/lab_pin.sym} 20 -1830 0 0 {name=l203 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -1800 0 0 {name=l204 sig_type=std_logic lab=WELL}
-T {idle slices' own diode, copy of MP0, so GATE_ISET never shares charge} 60 -1820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 300 0 0 {name=MNH L=16 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {idle slices' own diode while HELP closes MSH: three copies of MP0 for three IREF, so GATE_ISET never shares charge} 60 -1820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 300 0 0 {name=MNH L=16 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 270 0 0 {name=l205 sig_type=std_logic lab=SINK_HIGH}
 C {devices/lab_pin.sym} 1480 300 0 0 {name=l206 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 1520 330 0 0 {name=l207 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1520 330 0 0 {name=l207 sig_type=std_logic lab=SINK_SOURCE}
 C {devices/lab_pin.sym} 1520 300 0 0 {name=l208 sig_type=std_logic lab=VSS}
-T {copy of MN1: IREF into the idle diode in H} 1560 280 0 0 0.2 0.2 {}
+T {three copies of MN1: GATE_HIGH slews at 3 IREF while HELP} 1560 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -1500 0 0 {name=MSH L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -1530 0 0 {name=l209 sig_type=std_logic lab=GATE_HIGH}
-C {devices/lab_pin.sym} -20 -1500 0 0 {name=l210 sig_type=std_logic lab=RANGE_HIGH}
+C {devices/lab_pin.sym} -20 -1500 0 0 {name=l210 sig_type=std_logic lab=HELP}
 C {devices/lab_pin.sym} 20 -1470 0 0 {name=l211 sig_type=std_logic lab=SINK_HIGH}
 C {devices/lab_pin.sym} 20 -1500 0 0 {name=l212 sig_type=std_logic lab=VSS}
-T {switches the idle diode's sink; VGS near VDD in H} 60 -1520 0 0 0.2 0.2 {}
+T {makes MPH a diode on GATE_HIGH while HELP; open in steady state, so MNH leaves the ratio} 60 -1520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -1500 0 0 {name=MPU L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -1470 0 0 {name=l213 sig_type=std_logic lab=GATE_HIGH}
 C {devices/lab_pin.sym} 380 -1500 0 0 {name=l214 sig_type=std_logic lab=RANGE_HIGH}
@@ -216,3 +216,79 @@ C {devices/lab_pin.sym} 1220 -1330 0 0 {name=l133 sig_type=std_logic lab=RANGE_H
 C {devices/lab_pin.sym} 1180 -1300 0 0 {name=l134 sig_type=std_logic lab=RANGE_LOW}
 C {devices/lab_pin.sym} 1220 -1270 0 0 {name=l135 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 -1300 0 0 {name=l136 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -2200 0 0 {name=MEN L=0.35 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -2230 0 0 {name=l305 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 -2200 0 0 {name=l306 sig_type=std_logic lab=GATE_IB}
+C {devices/lab_pin.sym} 20 -2170 0 0 {name=l307 sig_type=std_logic lab=EN_RAMP}
+C {devices/lab_pin.sym} 20 -2200 0 0 {name=l308 sig_type=std_logic lab=WELL}
+T {join timer current, 1/50 of an IB unit} 60 -2220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -2200 0 0 {name=CEN model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 -2230 0 0 {name=l309 sig_type=std_logic lab=EN_RAMP}
+C {devices/lab_pin.sym} 400 -2170 0 0 {name=l310 sig_type=std_logic lab=VSS}
+T {join timer: the ramp trips EN after GATE_HIGH has come within a few mV of GATE_ISET} 460 -2220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -2200 0 0 {name=MENR L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 -2230 0 0 {name=l311 sig_type=std_logic lab=EN_RAMP}
+C {devices/lab_pin.sym} 780 -2200 0 0 {name=l312 sig_type=std_logic lab=RANGE_LOW}
+C {devices/lab_pin.sym} 820 -2170 0 0 {name=l313 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 -2200 0 0 {name=l314 sig_type=std_logic lab=VSS}
+T {timer reset in L; L=2 keeps its leakage under the ramp current at ff_hot} 860 -2220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -2200 0 0 {name=MEAP L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -2230 0 0 {name=l315 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1180 -2200 0 0 {name=l316 sig_type=std_logic lab=EN_RAMP}
+C {devices/lab_pin.sym} 1220 -2170 0 0 {name=l317 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 1220 -2200 0 0 {name=l318 sig_type=std_logic lab=VDD}
+T {first inverter on the slow ramp; long devices limit its crowbar current} 1260 -2220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -2000 0 0 {name=MEAN L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -2030 0 0 {name=l319 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 1180 -2000 0 0 {name=l320 sig_type=std_logic lab=EN_RAMP}
+C {devices/lab_pin.sym} 1220 -1970 0 0 {name=l321 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 -2000 0 0 {name=l322 sig_type=std_logic lab=VSS}
+T {first inverter} 1260 -2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -2200 0 0 {name=MEBP L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -2230 0 0 {name=l323 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1580 -2200 0 0 {name=l324 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 1620 -2170 0 0 {name=l325 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 1620 -2200 0 0 {name=l326 sig_type=std_logic lab=VDD}
+T {second inverter, crisp EN} 1660 -2220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -2000 0 0 {name=MEBN L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -2030 0 0 {name=l327 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 1580 -2000 0 0 {name=l328 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 1620 -1970 0 0 {name=l329 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1620 -2000 0 0 {name=l330 sig_type=std_logic lab=VSS}
+T {second inverter} 1660 -2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -2200 0 0 {name=MHP1 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -2230 0 0 {name=l331 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1980 -2200 0 0 {name=l332 sig_type=std_logic lab=RANGE_LOW}
+C {devices/lab_pin.sym} 2020 -2170 0 0 {name=l333 sig_type=std_logic lab=HELP_MID}
+C {devices/lab_pin.sym} 2020 -2200 0 0 {name=l334 sig_type=std_logic lab=VDD}
+T {HELP = NOR(RANGE_LOW, EN): H before the join} 2060 -2220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -2000 0 0 {name=MHP2 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -2030 0 0 {name=l335 sig_type=std_logic lab=HELP_MID}
+C {devices/lab_pin.sym} 1980 -2000 0 0 {name=l336 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 2020 -1970 0 0 {name=l337 sig_type=std_logic lab=HELP}
+C {devices/lab_pin.sym} 2020 -2000 0 0 {name=l338 sig_type=std_logic lab=VDD}
+T {NOR series pfet} 2060 -2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 -2200 0 0 {name=MHN1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -2230 0 0 {name=l339 sig_type=std_logic lab=HELP}
+C {devices/lab_pin.sym} 2380 -2200 0 0 {name=l340 sig_type=std_logic lab=RANGE_LOW}
+C {devices/lab_pin.sym} 2420 -2170 0 0 {name=l341 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2420 -2200 0 0 {name=l342 sig_type=std_logic lab=VSS}
+T {NOR pull-down} 2460 -2220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 -2000 0 0 {name=MHN2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -2030 0 0 {name=l343 sig_type=std_logic lab=HELP}
+C {devices/lab_pin.sym} 2380 -2000 0 0 {name=l344 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 2420 -1970 0 0 {name=l345 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2420 -2000 0 0 {name=l346 sig_type=std_logic lab=VSS}
+T {NOR pull-down} 2460 -2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 -2200 0 0 {name=MJN L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -2230 0 0 {name=l347 sig_type=std_logic lab=GATE_HIGH}
+C {devices/lab_pin.sym} 2780 -2200 0 0 {name=l348 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 2820 -2170 0 0 {name=l349 sig_type=std_logic lab=GATE_ISET}
+C {devices/lab_pin.sym} 2820 -2200 0 0 {name=l350 sig_type=std_logic lab=VSS}
+T {joins the idle gates to GATE_ISET in steady H: one diode, one feed in both ranges; 10 sq give several uS, 10 times the diode} 2860 -2220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 600 0 0 {name=MHS L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1520 570 0 0 {name=l401 sig_type=std_logic lab=SINK_SOURCE}
+C {devices/lab_pin.sym} 1480 600 0 0 {name=l402 sig_type=std_logic lab=HELP}
+C {devices/lab_pin.sym} 1520 630 0 0 {name=l403 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1520 600 0 0 {name=l404 sig_type=std_logic lab=VSS}
+T {MNH's source switch: no sink outside HELP, so MPH lifts SINK_HIGH to VDD and MSH stays off} 1560 580 0 0 0.2 0.2 {}
