@@ -17,6 +17,7 @@ cdc y2 0 1
 xdut vdd 0 vcm y1 y2 vcm w w o ib2 iset2 jesquad_ddta
 
 * OUTPUT CURRENT INTO C2 AND THE NEXT DDA'S Y2
+* At 1 mHz C2 takes under 0.3 % of the TA's output conductance, so v(o)/v(w) there is its DC gain with the load
 vsense o oc dc 0
 xc2 oc 0 sky130_fd_pr__cap_mim_m3_1 W=77.5 L=77.5 MF=1
 xnext vdd 0 vcm oc vcm wn wn ib3 jesquad_dda
@@ -30,6 +31,9 @@ ac dec 20 1 100k
 let gm_ta = i(vsense)/v(w)
 let gm_ddta = i(vsense)/v(y1)
 wrdata ddta_l.txt gm_ta gm_ddta
+ac lin 1 1m 1m
+let ta_gain = v(o)/v(w)
+wrdata ddta_dc_l.txt ta_gain
 alterparam rng=1
 reset
 op
@@ -37,5 +41,8 @@ ac dec 20 1 100k
 let gm_ta = i(vsense)/v(w)
 let gm_ddta = i(vsense)/v(y1)
 wrdata ddta_h.txt gm_ta gm_ddta
+ac lin 1 1m 1m
+let ta_gain = v(o)/v(w)
+wrdata ddta_dc_h.txt ta_gain
 .endc
 .end
