@@ -294,6 +294,45 @@ unless another run is named.
     iset2_junction rose to 1.0413 % at ff_hot. Dropped.
   The single 8/16 copies stay; a matched pair of larger nfets for MN1 and MNH needs the whole
   feed resized with its headroom at ss_cold.
+- **One reference for both ranges.** The fix above left seven eighths of ISET in range H on MNH
+  and MPH while range L follows MN1 and MP0. In steady range H the idle slices' gate line is now
+  joined to GATE_ISET by MJN (5/0.5 nfet, several uS at every corner, about ten times the diode's
+  conductance), so both ranges read one diode and one feed, and MNH and MPH only slew GATE_HIGH
+  after a change to H. A timer holds HELP high for a few ms: MEN (8/0.35, 1/50 of an IB unit)
+  charges CEN (38 x 38 um MIM) from the moment RANGE_LOW falls; two inverters make EN, which closes
+  MJN, and HELP = NOR(RANGE_LOW, EN) opens MSH and MHS, the source switch of MNH, so that neither
+  MNH nor MPH touches GATE_HIGH in steady state. MNH carries 3 IREF (24/16) into MPH, three copies
+  of MP0 (17520/0.875), so GATE_HIGH slews three times faster and stops at the diode level before
+  the join. With MPH's drain on SINK_HIGH and MNH switched off, MPH lifts SINK_HIGH to VDD and MSH
+  stays off. Bench `bias_range` (bias alone, both TAs as tail loads, 10 us RANGE edges):
+  | corner | L to H | H to L | lowest ISET1 after L to H |
+  |---|---|---|---|
+  | tt | 5.6 ms | 13.5 ms | 0.91 of its range-L value |
+  | ss_cold | 7.4 ms | 14.0 ms | 0.88 |
+  | ff_hot | 4.0 ms | 4.1 ms | 0.98 |
+  Before, the same bench read 6.0, 7.7 and 3.7 ms (L to H) and 9.2, 10.0 and 2.7 ms (H to L); H to
+  L is slower now because MPH's larger gate stays on GATE_HIGH for MPN to lift. In 30 fixed-seed
+  samples of bench `ta_ratio` the ISET1 ratio's sigma fell from 1.75 % to 0.59 % at tt and from
+  1.88 % to 0.63 % at ss_cold (ISET2 0.69 % and 0.72 %, its slices being smaller).
+  On the way: MPH as an always-fed diode on its own node, shared into GATE_HIGH at the change, was
+  slower, because MSH then carried only what its VGS above the diode level allowed (GATE_HIGH
+  still 0.36 V at ss_cold 5 ms after the edge); MPH at L = 0.35 sat 80 mV off MP0's level. A first
+  timer (30 x 30 um) joined the lines at ss_cold while GATE_HIGH was still 0.25 V off, and ISET1
+  fell to 0.15 of its range-L value; the 38 um cap joins after GATE_HIGH has arrived.
+- **Range H short at ss_cold.** Bench `ta_ratio` measures gm_H/gm_L of each TA on its own tail
+  (outputs held at mid-supply). Before the trim below: ISET1 ratio 7.95, 7.88 and 7.94 and TA1's
+  gm ratio 7.80, 7.60 and 7.93 (TA2 7.81, 7.66, 8.02) at tt, ss_cold and ff_hot. Two causes:
+  - the tails sit at 101 mV of VSD at ss_cold in range H against 155 mV in range L (1.5 % of
+    current, mostly the exp(-VSD/UT) term, which no length removes);
+  - in the TA the pair's gmb/Id is the same in both ranges (9.67 at tt, 11.05 at ss_cold), but the
+    gain from the D nodes to the output current falls 4.7 % from L to H at tt, and at ss_cold the P
+    node is at 0.10 V in range H, so M5C has 73 mV of VDS. A P diode 1.5 times wider raised
+    gm_H/gm_L at ss_cold only from 7.60 to 7.64 and cost 0.3 deg of TA lag, so it was dropped.
+  Fix for now: the range-L slices MS11 and MS21 are 3.3 % narrower than the idle slices
+  (706 and 557 um), which leaves ISET_H and the tails' VSD as they were. gm_H/gm_L now reads 8.02,
+  7.83 and 8.17 (TA1) and 8.04, 7.88 and 8.26 (TA2), about 7.85 at ss_cold for the filter's ratio.
+  The price is the junction rows, which are taken against the range-L tail: iset1_junction 0.80 to
+  0.83 % and iset2_junction 1.031 to 1.068 % at ff_hot. The TA's own loss is still open.
 
 ## Model
 
