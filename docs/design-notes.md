@@ -246,6 +246,16 @@ unless another run is named.
   price is tail headroom: the ISET1 tail's VSD at ss_cold in range H falls from 104.1 to 100.6 mV,
   against its 0.1 V row, so neither row can gain more from W.
 
+- **DC gain with the loads.** The ddta bench prints v(O)/v(W) at 1 mHz with C2 and the next DDA
+  on O: 37.2 and 36.8 dB at tt (L, H), 37.2 and 36.6 dB at ss_cold, 34.7 and 35.6 dB at ff_hot,
+  against 46 dB. From the operating point at tt the pfet side's self-cascode conducts about four
+  times the nfet side's (the top, 96/0.18, has gds/Id of 1.5 /V). Tried on the schematic and
+  dropped: tops of the P stack at L = 0.36 (gain 29-30 dB, gm_H at ss_cold halved, since the
+  longer pfet needs more VSG than P leaves); the same at twice the width (28.7-29.7 dB); every nfet
+  top at L = 1 (0.5-1.4 dB lower, the self-cascode's inner node falls); the output pfet bottoms at
+  half width (+3.5 to +4.5 dB, but a third less gm and an unequal P mirror). The row needs another
+  output structure.
+
 ## Bias
 
 - **ISET leakage.** Disabled slices drawn with nf = 20 leaked 1.04 % of ISET_L at ff_hot, almost
@@ -333,6 +343,12 @@ unless another run is named.
   7.83 and 8.17 (TA1) and 8.04, 7.88 and 8.26 (TA2), about 7.85 at ss_cold for the filter's ratio.
   The price is the junction rows, which are taken against the range-L tail: iset1_junction 0.80 to
   0.83 % and iset2_junction 1.031 to 1.068 % at ff_hot. The TA's own loss is still open.
+- **Spread left to the bias and the TA.** Filter `ac` at ss_cold, 30 samples, with the DDA's
+  mismatch off (MC_MM_SWITCH=0 on its netlist header for the run only): fo ratio sigma 0.057 and
+  Q_H sigma 0.031; with the bias's mismatch off as well, 0.038 and 0.031, so Q's spread is the
+  TAs' and still above 0.025. In the whole filter fo_ratio_mm now reads 7.87-8.19 at tt
+  (7.41-8.18 before) and 8.02-8.28 at ff_hot (7.60-8.26); ss_cold still shows the first bulk
+  path's spread (5.89-10.04). Nominal fo_ratio reads 8.03, 7.74 and 8.16 (tt, ss_cold, ff_hot).
 
 ## Model
 
