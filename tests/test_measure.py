@@ -643,12 +643,15 @@ def test_phase_lag_fails():
         measure.phase_lag_deg_at(freq[::-1], one_pole(freq[::-1], 2e-9, 2000.0), 40.0)
 
 
-def write_ddta(folder, poles=(2000.0, 8000.0)):
+def write_ddta(folder, poles=(2000.0, 8000.0), dc_gains=(100.0, 300.0)):
     freq = np.logspace(0, 5, 101)
-    for suffix, gain, pole in (("l", 2e-9, poles[0]), ("h", 17e-9, poles[1])):
+    for suffix, gain, pole, dc_gain in (("l", 2e-9, poles[0], dc_gains[0]),
+                                         ("h", 17e-9, poles[1], dc_gains[1])):
         write_table(folder / f"ddta_{suffix}.txt", {
             "frequency": freq, "gm_ta": one_pole(freq, gain, pole),
             "gm_ddta": one_pole(freq, gain, pole / 2)})
+        write_table(folder / f"ddta_dc_{suffix}.txt", {
+            "frequency": np.array([1e-3]), "ta_gain": np.array([-dc_gain + 0.5j])})
 
 
 def test_post_ddta(tmp_path):
@@ -659,11 +662,15 @@ def test_post_ddta(tmp_path):
     assert figures["ddta_phase_h_deg"] == pytest.approx(math.degrees(math.atan(320 / 4000)), abs=0.02)
     assert figures["ta_gm_l_ns"] == pytest.approx(2.0, rel=0.01)
     assert figures["ta_gm_h_ns"] == pytest.approx(17.0, rel=0.01)
+    assert figures["ta_dc_gain_db_l"] == pytest.approx(40.0, abs=0.01)
+    assert figures["ta_dc_gain_db_h"] == pytest.approx(20 * math.log10(300.0), abs=0.01)
 
 
 def test_post_ddta_ranges_not_swapped(tmp_path):
-    write_ddta(tmp_path, poles=(8000.0, 2000.0))
+    write_ddta(tmp_path, poles=(8000.0, 2000.0), dc_gains=(300.0, 100.0))
     figures = figures_of(run_post("post_ddta.py", tmp_path))
+    assert figures["ta_dc_gain_db_l"] == pytest.approx(20 * math.log10(300.0), abs=0.01)
+    assert figures["ta_dc_gain_db_h"] == pytest.approx(40.0, abs=0.01)
     assert figures["ta_phase_l_deg"] == pytest.approx(math.degrees(math.atan(40 / 8000)), abs=0.01)
     assert figures["ta_phase_h_deg"] == pytest.approx(math.degrees(math.atan(320 / 2000)), abs=0.01)
 
@@ -673,6 +680,14 @@ def test_post_ddta_fails(tmp_path):
     (tmp_path / "ddta_h.txt").unlink()
     assert_fails(run_post("post_ddta.py", tmp_path))
     assert_fails(run_post("post_ddta.py", None))
+
+    write_ddta(tmp_path)
+    (tmp_path / "ddta_dc_l.txt").unlink()
+    assert_fails(run_post("post_ddta.py", tmp_path))
+
+    write_ddta(tmp_path)
+    write_table(tmp_path / "ddta_dc_h.txt", {"frequency": np.array([1e-3]), "ta_gain": np.array([0.0])})
+    assert_fails(run_post("post_ddta.py", tmp_path))
 
     write_ddta(tmp_path)
     table = measure.read_table(tmp_path / "ddta_l.txt")
