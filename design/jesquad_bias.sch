@@ -43,12 +43,12 @@ C {devices/lab_pin.sym} -20 -400 0 0 {name=l18 sig_type=std_logic lab=GATE_ISET}
 C {devices/lab_pin.sym} 20 -430 0 0 {name=l19 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -400 0 0 {name=l20 sig_type=std_logic lab=WELL}
 T {ISET diode = 8 slices; VSG 0.45 V at ss_cold} 60 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=MS11 L=0.875 W=706 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=MS11 L=0.875 W=730 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -370 0 0 {name=l21 sig_type=std_logic lab=ISET1}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l22 sig_type=std_logic lab=GATE_ISET}
 C {devices/lab_pin.sym} 420 -430 0 0 {name=l23 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 -400 0 0 {name=l24 sig_type=std_logic lab=WELL}
-T {slice on in L and H; 3.3 % narrower than the idle slices: the TA loses 2-3.5 % of gm_H/gm_L at tt and ss_cold; WL=618 for 0.6% ratio sigma} 460 -420 0 0 0.2 0.2 {}
+T {slice on in L and H; WL=640 for 0.6% ratio sigma} 460 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=MS12 L=0.875 W=730 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -370 0 0 {name=l25 sig_type=std_logic lab=ISET1}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l26 sig_type=std_logic lab=GATE_HIGH}
@@ -85,12 +85,12 @@ C {devices/lab_pin.sym} 3220 -370 0 0 {name=l49 sig_type=std_logic lab=ISET1}
 C {devices/lab_pin.sym} 3180 -400 0 0 {name=l50 sig_type=std_logic lab=GATE_HIGH}
 C {devices/lab_pin.sym} 3220 -430 0 0 {name=l51 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3220 -400 0 0 {name=l52 sig_type=std_logic lab=WELL}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -700 0 0 {name=MS21 L=0.875 W=557 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -700 0 0 {name=MS21 L=0.875 W=576 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -670 0 0 {name=l53 sig_type=std_logic lab=ISET2}
 C {devices/lab_pin.sym} 380 -700 0 0 {name=l54 sig_type=std_logic lab=GATE_ISET}
 C {devices/lab_pin.sym} 420 -730 0 0 {name=l55 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 -700 0 0 {name=l56 sig_type=std_logic lab=WELL}
-T {ISET2 slice, 0.79 of ISET1: Q trim; C2eff/(2 C1eff) is 1.05, the rest is DDA lag; Q_H 0.806 at ss with low R and C; 3.3 % narrower, as MS11} 460 -720 0 0 0.2 0.2 {}
+T {ISET2 slice, 0.79 of ISET1: Q trim; C2eff/(2 C1eff) is 1.05, the rest is DDA lag; Q_H 0.806 at ss with low R and C} 460 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -700 0 0 {name=MS22 L=0.875 W=576 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -670 0 0 {name=l57 sig_type=std_logic lab=ISET2}
 C {devices/lab_pin.sym} 780 -700 0 0 {name=l58 sig_type=std_logic lab=GATE_HIGH}

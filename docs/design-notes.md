@@ -338,17 +338,18 @@ unless another run is named.
     gain from the D nodes to the output current falls 4.7 % from L to H at tt, and at ss_cold the P
     node is at 0.10 V in range H, so M5C has 73 mV of VDS. A P diode 1.5 times wider raised
     gm_H/gm_L at ss_cold only from 7.60 to 7.64 and cost 0.3 deg of TA lag, so it was dropped.
-  Fix for now: the range-L slices MS11 and MS21 are 3.3 % narrower than the idle slices
-  (706 and 557 um), which leaves ISET_H and the tails' VSD as they were. gm_H/gm_L now reads 8.02,
-  7.83 and 8.17 (TA1) and 8.04, 7.88 and 8.26 (TA2), about 7.85 at ss_cold for the filter's ratio.
-  The price is the junction rows, which are taken against the range-L tail: iset1_junction 0.80 to
-  0.83 % and iset2_junction 1.031 to 1.068 % at ff_hot. The TA's own loss is still open.
+  Tried: the range-L slices MS11 and MS21 3.3 % narrower than the idle slices (706 and 557 um),
+  which leaves ISET_H and the tails' VSD as they were. gm_H/gm_L read 8.02, 7.83 and 8.17 (TA1)
+  and 8.04, 7.88 and 8.26 (TA2), and the filter's nominal ratio 8.03, 7.74 and 8.16 at tt, ss_cold
+  and ff_hot (first bulk path), but iset2_junction rose from 1.031 to 1.068 % at ff_hot, and on the
+  extracted DDTA the ddta bench's operating point at tt in range L failed over to a transient one
+  that landed in a wrong state (TA DC gain 3 dB). Not kept; both causes are still open.
 - **Spread left to the bias and the TA.** Filter `ac` at ss_cold, 30 samples, with the DDA's
   mismatch off (MC_MM_SWITCH=0 on its netlist header for the run only): fo ratio sigma 0.057 and
   Q_H sigma 0.031; with the bias's mismatch off as well, 0.038 and 0.031, so Q's spread is the
   TAs' and still above 0.025. In the whole filter fo_ratio_mm now reads 7.87-8.19 at tt
   (7.41-8.18 before) and 8.02-8.28 at ff_hot (7.60-8.26); ss_cold still shows the first bulk
-  path's spread (5.89-10.04). Nominal fo_ratio reads 8.03, 7.74 and 8.16 (tt, ss_cold, ff_hot).
+  path's spread (5.89-10.04). These runs had the narrowed range-L slices that were not kept.
 
 ## Model
 
