@@ -329,6 +329,10 @@ unless another run is named.
   still 0.36 V at ss_cold 5 ms after the edge); MPH at L = 0.35 sat 80 mV off MP0's level. A first
   timer (30 x 30 um) joined the lines at ss_cold while GATE_HIGH was still 0.25 V off, and ISET1
   fell to 0.15 of its range-L value; the 38 um cap joins after GATE_HIGH has arrived.
+  The mode bench (whole filter, controller through d_cosim) at ss_cold, run with the narrowed
+  range-L slices of the next entry, reads iset_settle_lh 8.98 ms and iset_settle_hl 18.44 ms
+  (rows at 10 and 20 ms), lp_settle_hl 17.97 ms and ready_margin 6.70 ms: H to L has only 1.6 ms
+  left, and MPH's gate on GATE_HIGH is what costs it.
 - **Range H short at ss_cold.** Bench `ta_ratio` measures gm_H/gm_L of each TA on its own tail
   (outputs held at mid-supply). Before the trim below: ISET1 ratio 7.95, 7.88 and 7.94 and TA1's
   gm ratio 7.80, 7.60 and 7.93 (TA2 7.81, 7.66, 8.02) at tt, ss_cold and ff_hot. Two causes:
