@@ -54,9 +54,9 @@ module jesquad_model #(
   parameter real IREF_SCALE = 1.0,
 
   // BIAS LAG after a range change: the mode bench's ISET times to 1 % of final at ss_cold, the
-  // slowest corner (6.14 ms to H, 11.21 ms to L), as first-order lags over the 1:8 step
-  parameter real TAU_LH_S = 1.37e-3,     // 6.14 ms / ln(87.5)
-  parameter real TAU_HL_S = 1.71e-3      // 11.21 ms / ln(700)
+  // slowest corner (8.98 ms to H, 17.86 ms to L), as first-order lags over the 1:8 step
+  parameter real TAU_LH_S = 2.01e-3,     // 8.98 ms / ln(87.5)
+  parameter real TAU_HL_S = 2.73e-3      // 17.86 ms / ln(700)
 ) (
   input  real  in,
   input  logic range,
