@@ -193,8 +193,8 @@ yet; the design notes hold each trial's figures. Rows named below run in CI and 
    * - R12
      - The integrators' DC gain is about 70.
      - medium
-     - Not yet fixed.
-     - Open.
+     - Not yet fixed: the pfet self-cascode on the TA's output sets Rout; four sizings of the output stack were tried and dropped (design notes).
+     - Own rows ta_dc_gain_L and ta_dc_gain_H (``ddta`` bench, v(O)/v(W) at 1 mHz with the loads, at least 46 dB): 34.7-37.2 dB. Open.
    * - B1
      - A source follower cannot set the bulk level at both corners.
      - high
@@ -213,5 +213,5 @@ yet; the design notes hold each trial's figures. Rows named below run in CI and 
    * - B4
      - A perfect bulk path still misses the ratio at ss_cold.
      - high
-     - One reference for both ranges and the ratio centred at ss_cold, on trials of the bias tree (design notes).
-     - Open.
+     - Both ranges' slices now follow one reference in steady state (the idle slices' gate line joins GATE_ISET once a timer has let their own diode slew it). The ratio's nominal at ss_cold (7.56) is not yet centred: narrowing the range-L slices 3.3 % centred it but raised iset2_junction and was dropped. The TAs' share of Q's sigma at ss_cold is 0.031 against 0.025.
+     - Bench ``bias_range`` (bias alone): ISET1 ratio sigma 0.59 % at tt and 0.63 % at ss_cold (1.75 % and 1.88 % before). Rows fo_ratio_mm 7.60-7.98 at tt and 7.80-8.06 at ff_hot, still missed at ss_cold (5.40-9.73) by the first bulk path; the mode bench's settle rows held (iset_settle_hl 17.9 ms at ss_cold against 20). Partly fixed.
