@@ -214,4 +214,4 @@ yet; the design notes hold each trial's figures. Rows named below run in CI and 
      - A perfect bulk path still misses the ratio at ss_cold.
      - high
      - Both ranges' slices now follow one reference in steady state (the idle slices' gate line joins GATE_ISET once a timer has let their own diode slew it). The ratio's nominal at ss_cold (7.56) is not yet centred: narrowing the range-L slices 3.3 % centred it but raised iset2_junction and was dropped. The TAs' share of Q's sigma at ss_cold is 0.031 against 0.025.
-     - Bench ``bias_range`` (bias alone): ISET1 ratio sigma 0.59 % at tt and 0.63 % at ss_cold (1.75 % and 1.88 % before). Rows fo_ratio_mm 7.60-7.98 at tt and 7.80-8.06 at ff_hot, still missed at ss_cold (5.40-9.73) by the first bulk path; the mode bench's settle rows held (iset_settle_hl 17.9 ms at ss_cold against 20). Partly fixed.
+     - Bench ``ta_ratio`` (bias and TAs, 30 samples): ISET1 ratio sigma 0.59 % at tt and 0.63 % at ss_cold (1.75 % and 1.88 % before). Rows fo_ratio_mm 7.60-7.98 at tt and 7.80-8.06 at ff_hot, still missed at ss_cold (5.40-9.73) by the first bulk path; the mode bench's settle rows held (iset_settle_hl 17.9 ms at ss_cold against 20). Partly fixed.
