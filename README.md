@@ -25,78 +25,81 @@ bias tree selects the 1:8 ratio of the TA tails with the range pin.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| lp_fo_L | >= 28, <= 52 Hz | 39.83 | 35.06 | 45.74 |
-| lp_fo_H | >= 224, <= 416 Hz | 310.5 | 264.6 | 362.4 |
+| lp_fo_L | >= 28, <= 52 Hz | 39.83 | 35.06 | 45.75 |
+| lp_fo_H | >= 224, <= 416 Hz | 310.8 | 265 | 363.1 |
 | lp_q_L | >= 0.60095, <= 0.81305 | 0.6774 | 0.6972 | 0.6763 |
-| lp_q_H | >= 0.60095, <= 0.81305 | 0.71 | 0.7717 | 0.7186 |
-| fo_ratio | >= 7.36, <= 8.64 | 7.795 | 7.546 | 7.923 |
-| fo_ratio_mm | >= 7.36, <= 8.64 | 7.414..8.184 (3sigma of 30 samples) | 4.791..10.4 (3sigma of 30 samples) | 7.596..8.263 (3sigma of 30 samples) |
+| lp_q_H | >= 0.60095, <= 0.81305 | 0.7101 | 0.7716 | 0.7185 |
+| fo_ratio | >= 7.36, <= 8.64 | 7.804 | 7.559 | 7.936 |
+| fo_ratio_mm | >= 7.36, <= 8.64 | 7.601..7.984 (3sigma of 30 samples) | 5.404..9.726 (3sigma of 30 samples) | 7.797..8.058 (3sigma of 30 samples) |
 | dda_gain | >= 66 dB | 78.05 | 76.98 | 71.55 |
-| dda_pm | >= 45 deg | 52.43 | 79.43 | 52.98 |
-| loop_pm | >= 45 deg | 48.46 | 75.13 | 51.31 |
-| startup | <= 100 ms | 25.74 | 49.55 | 20.93 |
-| thd_L | <= 1.5 % | 0.4104 | 0.5751 | 0.2621 |
+| dda_pm | >= 45 deg | 52.61 | 79.51 | 52.92 |
+| loop_pm | >= 45 deg | 48.58 | 75.19 | 51.1 |
+| startup | <= 100 ms | 25.61 | 49.45 | 20.94 |
+| thd_L | <= 1.5 % | 0.4104 | 0.5752 | 0.2621 |
 | noise_H | <= 200 uV | 136.9 |  |  |
-| idd_H | <= 2.5 uA | 0.9546 |  |  |
-| model_fo | <= 5 % | 0.3126 | 0.3112 | 0.4905 |
+| idd_H | <= 2.5 uA | 0.9495 |  |  |
+| model_fo | <= 5 % | 0.3112 | 0.3074 | 0.491 |
 | ctl_bench | <= 0 | 0 |  |  |
 | ctl_reset | <= 0 | 0 |  |  |
 | flow_violations | <= 0 | 0 |  |  |
 | flow_slack_slow | >= 0 ns | 0.3929 |  |  |
 | flow_slack_fast | >= 0 ns | 0.0979 |  |  |
 | dr | >= 50 dB (stretch) | 63.17 |  |  |
-| lp_offset | >= -10, <= 10 mV (stretch) | -62.59..67.57 (3sigma of 30 samples) |  |  |
-| model_fo_ratio | >= 7.36, <= 8.64 | 7.814 | 7.59 | 7.97 |
+| lp_offset | >= -10, <= 10 mV (stretch) | -51.6..49.97 (3sigma of 30 samples) |  |  |
+| model_fo_ratio | >= 7.36, <= 8.64 | 7.822 | 7.604 | 7.984 |
 | typ_fo_L | >= 28, <= 52 Hz | 39.83 |  |  |
-| typ_fo_H | >= 224, <= 416 Hz | 310.5 |  |  |
+| typ_fo_H | >= 224, <= 416 Hz | 310.8 |  |  |
 | typ_q_L | >= 0.60095, <= 0.81305 | 0.6774 |  |  |
-| typ_q_H | >= 0.60095, <= 0.81305 | 0.71 |  |  |
-| typ_fo_ratio | >= 7.36, <= 8.64 | 7.795 |  |  |
-| lp_att_L | >= 45 dB | 54.65 | 55.67 | 53.06 |
-| lp_att_H | >= 45 dB | 58.92 | 65.43 | 54.7 |
+| typ_q_H | >= 0.60095, <= 0.81305 | 0.7101 |  |  |
+| typ_fo_ratio | >= 7.36, <= 8.64 | 7.804 |  |  |
+| lp_att_L | >= 45 dB | 54.7 | 55.68 | 53.07 |
+| lp_att_H | >= 45 dB | 59.38 | 66.55 | 55.65 |
 | dda_beta_inband | >= 0.3 | 0.7667 | 0.5504 | 0.7206 |
 | dda_m1 | <= 0.8 | 0.5295 | 0.5839 | 0.7154 |
 | dda_m2 | <= 0.8 | 0.6093 | 0.6128 | 0.6327 |
-| dda_pm_margin | >= 55 deg | 52.43 | 79.43 | 52.98 |
-| loop_pm_margin | >= 50 deg | 48.46 | 75.13 | 51.31 |
+| dda_pm_margin | >= 55 deg | 52.61 | 79.51 | 52.92 |
+| loop_pm_margin | >= 50 deg | 48.58 | 75.19 | 51.1 |
 | dda_gain_margin | >= 69 dB | 78.05 | 76.98 | 71.55 |
 | dda_gain_p60 | >= 66 dB |  | 66.79 |  |
 | dda_gain_m60 | >= 66 dB |  | 79.75 |  |
 | dda_bulk_headroom | >= 94 mV |  | 33.68 |  |
-| gmin_move | <= 1 mV | 0.000107 | 0.0008699 | 8.184e-05 |
-| lp_dc_level | >= -50, <= 50 mV | -0.496 | 0.2321 | -3.273 |
+| gmin_move | <= 1 mV | 0.0001604 | 0.0008437 | 0.0001354 |
+| lp_dc_level | >= -50, <= 50 mV | -0.4975 | 0.2264 | -3.279 |
 | iref_headroom | >= 0.1 V | 0.3035 | 0.2122 | 0.418 |
 | iset_vsd | >= 0.1 V | 0.2118 | 0.1006 | 0.3474 |
-| iset2_vsd | >= 0.1 V | 0.2181 | 0.1063 | 0.3545 |
+| iset2_vsd | >= 0.1 V | 0.2181 | 0.1062 | 0.3545 |
 | iset1_junction | <= 1 % | 0.01015 | 0.01148 | 0.8013 |
-| iset2_junction | <= 1 % | 0.008433 | 0.0118 | 1.034 |
+| iset2_junction | <= 1 % | 0.008434 | 0.0118 | 1.034 |
 | ib_vsd | >= 0.1 V | 0.2809 | 0.1946 | 0.3882 |
 | dda_gain_fast_low | >= 66 dB |  |  | 68.82 (vdd=0.55) |
-| dda_pm_margin_fast_low | >= 55 deg |  |  | 58.09 (vdd=0.55) |
-| loop_pm_margin_fast_low | >= 50 deg |  |  | 55.42 (vdd=0.55) |
+| dda_pm_margin_fast_low | >= 55 deg |  |  | 58.18 (vdd=0.55) |
+| loop_pm_margin_fast_low | >= 50 deg |  |  | 55.57 (vdd=0.55) |
 | dda_gain_margin_fast_low | >= 69 dB |  |  | 68.82 (vdd=0.55) |
 | thd_fast_cold | <= 1.5 % |  |  | 1.272 (temp=0) |
-| q_mm_L | >= 0.60095, <= 0.81305 | 0.5776..0.7844 (3sigma of 30 samples) | 0.3549..1.063 (3sigma of 30 samples) | 0.6009..0.7502 (3sigma of 30 samples) |
-| q_mm_H | >= 0.60095, <= 0.81305 | 0.5925..0.8432 (3sigma of 30 samples) | 0.2476..1.296 (3sigma of 30 samples) | 0.638..0.803 (3sigma of 30 samples) |
-| loop_damping | >= 0.4 | 0.5826 | 0.7797 | 0.4471 |
+| q_mm_L | >= 0.60095, <= 0.81305 | 0.5751..0.7649 (3sigma of 30 samples) | 0.403..0.9852 (3sigma of 30 samples) | 0.5943..0.7517 (3sigma of 30 samples) |
+| q_mm_H | >= 0.60095, <= 0.81305 | 0.5844..0.8279 (3sigma of 30 samples) | 0.2746..1.273 (3sigma of 30 samples) | 0.6284..0.8015 (3sigma of 30 samples) |
+| loop_damping | >= 0.4 | 0.5828 | 0.7797 | 0.4488 |
 | step_damping | >= 0.4 | 0.7797 | 0.7543 | 0.7797 |
-| bp_gain_L | >= -0.5, <= 0.5 dB | 0.4116 | 0.7919 | 0.5308 |
-| bp_gain_H | >= -0.5, <= 0.5 dB | 0.8398 | 1.642 | 0.9996 |
-| hp_gain_L | >= -0.5, <= 0.5 dB | 0.6945 | 1.007 | 0.8415 |
-| hp_gain_H | >= -0.5, <= 0.5 dB | 2.986 | 0.06574 | 1.641 |
+| bp_gain_L | >= -0.5, <= 0.5 dB | 0.4116 | 0.7917 | 0.5308 |
+| bp_gain_H | >= -0.5, <= 0.5 dB | 0.8408 | 1.643 | 0.9996 |
+| hp_gain_L | >= -0.5, <= 0.5 dB | 0.6944 | 1.007 | 0.8415 |
+| hp_gain_H | >= -0.5, <= 0.5 dB | 2.993 | 0.05885 | 1.644 |
 | ta_phase_L | <= 3 deg | 2.381 | 2.771 | 1.742 |
-| ta_phase_H | <= 3 deg | 2.63 | 3.042 | 2.13 |
+| ta_phase_H | <= 3 deg | 2.626 | 3.031 | 2.122 |
+| ta_dc_gain_L | >= 46 dB | 37.15 | 37.09 | 34.75 |
+| ta_dc_gain_H | >= 46 dB | 36.77 | 36.55 | 35.59 |
 | iref_exponent_L | >= 0.9, <= 1.1 | 0.9794 |  |  |
-| iref_exponent_H | >= 0.9, <= 1.1 | 0.9716 |  |  |
-| iset_settle_lh | <= 10 ms | 6.005 | 6.142 | 3.652 |
-| iset_settle_hl | <= 20 ms | 8.224 | 11.21 | 2.785 |
-| lp_excursion | <= 40 mV | 25.02 | 25.46 | 5.974 |
-| lp_settle_lh | <= 10 ms | 5.952 | 6.477 | 3.696 |
-| lp_settle_hl | <= 80 ms | 14.94 | 16.59 | 10.09 |
-| ready_margin | >= 0 ms | 7.079 | 6.554 | 9.335 |
+| iref_exponent_H | >= 0.9, <= 1.1 | 0.972 |  |  |
+| iset_settle_lh | <= 10 ms | 5.395 | 8.981 | 3.966 |
+| iset_settle_hl | <= 20 ms | 14.51 | 17.86 | 4.234 |
+| lp_excursion | <= 40 mV | 24.23 | 24.85 | 5.795 |
+| lp_settle_lh | <= 10 ms | 4.722 | 6.399 | 3.327 |
+| lp_settle_hl | <= 80 ms | 15.48 | 17.06 | 10.28 |
+| ready_margin | >= 0 ms | 8.309 | 6.632 | 9.704 |
 
 Figures come from the clean-clone CI run (`.ci/run`, which runs `make test` and with it `signoff run
-signoff/jesquad.toml`) at commit f9dc890. Every transistor row is simulated with the DDA and TA
+signoff/jesquad.toml`) at commit 9726ced, whose tree outside `doc/` is that of 8b1c610 (the commit that the
+datasheet names). Every transistor row is simulated with the DDA and TA
 extracted from the drawn core (`layout/jesquad_ddta.tcl`, capacitance only, wells included) and the
 bias tree as a schematic; signoff's own report calls such rows "on the schematic" because the bias is
 not drawn. Model rows come from the real-number model fitted at that corner, and the controller's
@@ -122,16 +125,16 @@ Before drawing, the schematic with estimated loads on every internal node read 5
 A damping figure of 0.7797 is the bound that the ring measurement gives when the second swing (or
 the step's overshoot) stays under 2 % of the first: at least that well damped.
 
-Outside CI, the ac, dda and ddta benches were also run with the passives against the transistors (ss
+Outside CI, at commit f9dc890 (before the bias tree's single reference), the ac, dda and ddta benches were also run with the passives against the transistors (ss
 at 0.55 V and 0 C with low R and C, ff at 0.66 V and 70 C with high R and C, a scratch configuration
 that adds those two corners): Q reads 0.675-0.806 there, and the misses are the rows already missed at
 the three corners.
 
-A clean clone's `.ci/run` (commit f9dc890, empty HOME, 8 cores) took 1628 s after installing its
-Python packages; it ended with SIGNOFF PASS for `signoff/ddta_core.toml` and SIGNOFF OPEN for
+A clean clone's `.ci/run` (commit 9726ced, empty HOME, 8 cores) took 2598 s after installing its
+Python packages, over the 30 minutes that CI aims at (the earlier release took 1628 s; not yet traced); it ended with SIGNOFF PASS for `signoff/ddta_core.toml` and SIGNOFF OPEN for
 `signoff/jesquad.toml`, so the filter is not signed off. The three planted faults of the filter's
 configuration were caught there: the PPF1 slip by loop_pm (-83 to -95 deg), the settle count of the
-wrong range by ctl_bench (17 failures), and the missing ISET1 slice by model_fo_ratio (7.15 at
+wrong range by ctl_bench (17 failures), and the missing ISET1 slice by model_fo_ratio (7.17 at
 ss_cold). The datasheet, `doc/datasheet.md`, was built from that run by `doc/make_datasheet.py`, which
 `make datasheet` runs.
 
@@ -249,16 +252,18 @@ with a 5 % derate on cells and nets.
 | flow_slack_slow | >= 0 ns | 0.393 ns (hold, removal of the released reset; setup 24.4 us) |
 | flow_slack_fast | >= 0 ns | 0.098 ns (hold, removal of the released reset) |
 
-In the CI run the model settles within 1 % in 21.2 ms into range L and 3.2 ms into range H, so ready
-rises about 59 ms and 10 ms after LP has settled. The model's bias lags are those that the mode
+In the CI run the model settles within 1 % in 25.3 ms into range L and 4.1 ms into range H, so ready
+rises about 55 ms and 9 ms after LP has settled. The model's bias lags are those that the mode
 bench measures at ss_cold, the slowest corner.
 
 ## Range change
 
-A range change moves seven of the eight tail slices of each TA between off and on. The idle slices
-have a diode of their own (MPH, fed in range H through a switch by a copy of the reference mirror), so
-the main gate line never shares charge with them, and an nfet pulls their gate line to VDD in range L
-with nanoamperes where a pfet would give picoamperes at ss_cold. The `mode` bench runs the controller
+A range change moves seven of the eight tail slices of each TA between off and on. In steady range
+H the idle slices' gate line is joined to the main one (GATE_ISET), so both ranges follow one diode
+and one copy of IREF. After a change to H a timer holds that join open for a few milliseconds while
+the idle slices' own diode, fed with three times IREF, slews their line to the diode level, so the
+main line never shares charge with a line at VDD. In range L an nfet pulls the idle line to VDD with
+nanoamperes where a pfet would give picoamperes at ss_cold. The `mode` bench runs the controller
 in ngspice through d_cosim, with the whole filter as transistors: start-up in range L, a request for
 range H at 150 ms and for range L at 250 ms, and a 20 Hz, 40 mV sine on IN. The controller's outputs
 reach RANGE through a dac_bridge and two 1.8 V inverters; its 32.768 kHz clock stays digital, since an
@@ -266,19 +271,20 @@ analog clock would cost the extracted filter several timepoints a period.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| ISET1 and ISET2 within 1 %, L to H | <= 10 ms | 6.0 | 6.1 | 3.7 |
-| ISET1 and ISET2 within 1 %, H to L | <= 20 ms | 8.2 | 11.2 | 2.8 |
-| LP's largest departure from its new steady response | <= 40 mV | 25.0 | 25.5 | 6.0 |
-| LP within 1 % of the input amplitude, L to H | <= 10 ms | 6.0 | 6.5 | 3.7 |
-| LP within 1 % of the input amplitude, H to L | <= 80 ms | 14.9 | 16.6 | 10.1 |
-| ready after LP has settled | >= 0 ms | 7.1 | 6.6 | 9.3 |
+| ISET1 and ISET2 within 1 %, L to H | <= 10 ms | 5.4 | 9.0 | 4.0 |
+| ISET1 and ISET2 within 1 %, H to L | <= 20 ms | 14.5 | 17.9 | 4.2 |
+| LP's largest departure from its new steady response | <= 40 mV | 24.2 | 24.9 | 5.8 |
+| LP within 1 % of the input amplitude, L to H | <= 10 ms | 4.7 | 6.4 | 3.3 |
+| LP within 1 % of the input amplitude, H to L | <= 80 ms | 15.5 | 17.1 | 10.3 |
+| ready after LP has settled | >= 0 ms | 8.3 | 6.6 | 9.7 |
 
-Figures are from the CI run at f9dc890. Most of the departure is the real difference between the two
+Figures are from the CI run at 9726ced. Most of the departure is the real difference between the two
 ranges' steady responses at 20 Hz. The settle counts in `rtl/jesquad_ctl.sv` come from these
 times at ss_cold with margin: 13 ms into range H (twice the measured change) and 80.4 ms into range
 L (ten envelope time constants at the lowest fo_L that the specification allows, 28 Hz). The start-up
-count of 100 ms covers LP's settling 64 ms after the supply ramp at ss_cold. The own diode costs
-ratio matching: fo_ratio_mm at tt reads 7.41-8.18, against 7.59-8.01 before (design notes).
+count of 100 ms covers LP's settling 64 ms after the supply ramp at ss_cold. With one reference in
+both ranges fo_ratio_mm reads 7.60-7.98 at tt and 7.80-8.06 at ff_hot; H to L now takes 17.9 ms at ss_cold
+against 20, since the idle slices' larger diode stays on their line while it is lifted.
 
 ## Real-number model
 
@@ -293,7 +299,7 @@ extracted), runs the model's response, and runs the transistor filter's AC in th
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | model_fo, worse range (limit 5 %) | 0.31 % | 0.31 % | 0.49 % |
-| model fo_ratio (own row, 7.36-8.64) | 7.81 | 7.59 | 7.97 |
+| model fo_ratio (own row, 7.36-8.64) | 7.82 | 7.60 | 7.98 |
 
 The `dr` bench reads the stretch row dr at tt on the model fitted there: LP reaches 1 % THD at
 20 Hz in range H at 197 mV rms, over 136.9 uV rms of LP noise from the transistors' `.noise` in the
