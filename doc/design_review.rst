@@ -209,7 +209,7 @@ yet; the design notes hold each trial's figures. Rows named below run in CI and 
      - res_xhigh_po is noiseless in ngspice and loses its temperature coefficient.
      - medium
      - res_xhigh_po is the choice for its end capacitance (63 against 519 fF at tt), with its noise to be added on the bench side.
-     - Bench ``rb_check`` (one resistor of each kind, three corners): res_high_po 703 nV/rtHz against sqrt(4kTR) 703, res_xhigh_po 1.9 against 705; 30.0, 34.5 and 25.5 MOhm. Run.
+     - Bench ``rb_check`` (one resistor of each kind, three corners): res_high_po 703 nV/rtHz against sqrt(4kTR) 703, res_xhigh_po 1.9 against 705; 30.0, 34.5 and 25.5 MOhm. Run with ``signoff sim`` at the three corners; no row uses the bench, so CI does not run it.
    * - B4
      - A perfect bulk path still misses the ratio at ss_cold.
      - high
