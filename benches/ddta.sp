@@ -10,9 +10,10 @@ xbias vdd 0 iref range ib1 ib2 ib3 iset1 iset2 jesquad_bias
 
 * Y1 DRIVEN; Y2 TAKES THE OUTPUT'S DC LEVEL
 * The DC loop closes through a corner far below 1 Hz and a resistor far above the output resistance, so that Y2 is quiet in the band.
+* At 1e15 Ohm the operating point failed to converge with the drawn DDA at tt and ss_cold and fell back to a transient one that left Y2 near 0 V; 1e14 is still 4000 times the output resistance.
 vin src vcm dc 0 ac 1
 rsrc src y1 10k
-rdc o y2 1e15
+rdc o y2 1e14
 cdc y2 0 1
 xdut vdd 0 vcm y1 y2 vcm w w o ib2 iset2 jesquad_ddta
 
