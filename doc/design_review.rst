@@ -3,12 +3,14 @@ Design review
 
 The plan was reviewed before any circuit existed, by reviewers who had only the specification and
 the plan. Their ten findings and three cases of a second reading of the plan stand below, then the
-eight findings of the review of the first built circuit (R1-R8). Each names the run that covers it
-and its state. Open items are listed in ``signoff/pending``.
+eight findings of the review of the first built circuit (R1-R8), the later ones, and two failing
+crossings of the specification's ranges (X1, X2). Each names the run that covers it and its state.
+Open items are listed in ``signoff/pending``.
 
 Unless a row says otherwise, figures come from ``signoff sim signoff/jesquad.toml BENCH --corner
-tt,ss_cold,ff_hot`` or from the clean-clone CI run at f9dc890, on the drawn DDA and TA leaves,
-extracted, with the bias tree as a schematic. The README's results come from that CI run.
+tt,ss_cold,ff_hot`` or from a clean-clone CI run, on the drawn DDA and TA leaves, extracted, with
+the bias tree as a schematic: the run at f9dc890 for most rows, and the run that the README names
+for R2, R3, X1 and X2.
 
 First review of the plan
 ------------------------
@@ -127,12 +129,12 @@ transfer hands over from the followers to the capacitors (bulk_corner_hz): 231 H
      - DDA margin would fall under 45 deg on the extracted core.
      - high
      - Estimated loads on every internal node, CC 4.1 pF and wider self-cascode tops; then drawn with antiphase nets a track apart.
-     - Rows dda_pm, loop_pm on the extracted core: 52.4-79.5 deg and 48.2-75.0 deg (limit 45), met. Own margin rows (55, 50 deg) met on the schematic with estimates, missed on the extraction at tt (and loop at ff_hot is 51.5). Partly fixed.
+     - Rows dda_pm, loop_pm on the extracted core: 57.9-86.2 deg and 53.6-82.0 deg (limit 45), met, and the own margin rows (55, 50 deg) too since CC's nulling resistor (X2). Fixed.
    * - R3
      - The follower pairs sum in band and set the Q spread; gain falls at +60 mV at ss_cold.
      - high
-     - Bulk-path mirrors 48/0.15 in fours; the ruling keeps the followers.
-     - Rows dda_gain_p60, dda_gain_m60 at ss_cold: 66.8 and 79.8 dB, met. q_mm_L, q_mm_H at every corner: missed (0.55-0.86 at tt, 0.24-1.31 at ss_cold, 0.60-0.82 at ff_hot). dda_bulk_headroom 33.7 mV at ss_cold against 94: missed. Open.
+     - Bulk-path mirrors 48/0.17 in fours (L = 0.17 since X1); the ruling keeps the followers, now 192/0.16 in pairs.
+     - Rows dda_gain_p60, dda_gain_m60 at ss_cold: 71.2 and 80.4 dB, met. q_mm_L, q_mm_H: missed at tt (0.59-0.83) and ss_cold (0.41-1.06), met at ff_hot (0.61-0.80). dda_bulk_headroom 47.0 mV at ss_cold against 94: missed. Open.
    * - R4
      - Q rests on about 30 % uncontrolled excess phase.
      - high
@@ -215,3 +217,26 @@ yet; the design notes hold each trial's figures. Rows named below run in CI and 
      - high
      - Both ranges' slices now follow one reference in steady state (the idle slices' gate line joins GATE_ISET once a timer has let their own diode slew it). The ratio's nominal at ss_cold (7.56) is not yet centred: narrowing the range-L slices 3.3 % centred it but raised iset2_junction and was dropped. The TAs' share of Q's sigma at ss_cold is 0.031 against 0.025.
      - Bench ``ta_ratio`` (bias and TAs, 30 samples): ISET1 ratio sigma 0.59 % at tt and 0.63 % at ss_cold (1.75 % and 1.88 % before). Rows fo_ratio_mm 7.60-7.98 at tt and 7.80-8.06 at ff_hot, still missed at ss_cold (5.40-9.73) by the first bulk path; the mode bench's settle rows held (iset_settle_hl 17.9 ms at ss_cold against 20). Partly fixed.
+
+Crossings of the specification's ranges after the first release
+---------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 40 40
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run, and state
+   * - X1
+     - THD 2.06 % at ff, 70 C, 0.55 V.
+     - high
+     - Bulk-path mirrors at L = 0.17, followers twice as wide.
+     - Row thd_fast_low: 0.63 %. Fixed.
+   * - X2
+     - DDA margin 44.0 deg at ff, 0 C, 0.66 V.
+     - high
+     - 0.85 MOhm nulling resistor in series with CC.
+     - Rows dda_pm_fast_cold, loop_pm_fast_cold: 50.6, 48.2 deg. Fixed.

@@ -1,5 +1,5 @@
-# SIZES: total W, L and fingers of every device (MIM: W and L), as in the leaf schematics;
-# dummies take their neighbours' entries
+# SIZES: total W, L and fingers of every device (MIM: W and L; resistor: W and L of each segment),
+# as in the leaf schematics; dummies take their neighbours' entries
 array set size {
     XMB      {8.0 16 1}
     XM3      {16 16 1}
@@ -11,55 +11,55 @@ array set size {
     XCB1Y1   {22.4 22.4}
     XMN1Y1A  {2.8 13.3 1}
     XMN1Y1B  {2.8 13.3 1}
-    XMD1Y1A  {48 0.15 4}
-    XMD1Y1B  {48 0.15 4}
-    XMD1Y1C  {48 0.15 4}
-    XMD1Y1D  {48 0.15 4}
-    XMU1Y1A  {48 0.15 4}
-    XMU1Y1B  {48 0.15 4}
-    XMU1Y1C  {48 0.15 4}
-    XMU1Y1D  {48 0.15 4}
-    XMF1Y1A  {96 0.16 16}
-    XMF1Y1B  {96 0.16 16}
+    XMD1Y1A  {48 0.17 4}
+    XMD1Y1B  {48 0.17 4}
+    XMD1Y1C  {48 0.17 4}
+    XMD1Y1D  {48 0.17 4}
+    XMU1Y1A  {48 0.17 4}
+    XMU1Y1B  {48 0.17 4}
+    XMU1Y1C  {48 0.17 4}
+    XMU1Y1D  {48 0.17 4}
+    XMF1Y1A  {192 0.16 32}
+    XMF1Y1B  {192 0.16 32}
     XCB1Y3   {22.4 22.4}
     XMN1Y3A  {2.8 13.3 1}
     XMN1Y3B  {2.8 13.3 1}
-    XMD1Y3A  {48 0.15 4}
-    XMD1Y3B  {48 0.15 4}
-    XMD1Y3C  {48 0.15 4}
-    XMD1Y3D  {48 0.15 4}
-    XMU1Y3A  {48 0.15 4}
-    XMU1Y3B  {48 0.15 4}
-    XMU1Y3C  {48 0.15 4}
-    XMU1Y3D  {48 0.15 4}
-    XMF1Y3A  {96 0.16 16}
-    XMF1Y3B  {96 0.16 16}
+    XMD1Y3A  {48 0.17 4}
+    XMD1Y3B  {48 0.17 4}
+    XMD1Y3C  {48 0.17 4}
+    XMD1Y3D  {48 0.17 4}
+    XMU1Y3A  {48 0.17 4}
+    XMU1Y3B  {48 0.17 4}
+    XMU1Y3C  {48 0.17 4}
+    XMU1Y3D  {48 0.17 4}
+    XMF1Y3A  {192 0.16 32}
+    XMF1Y3B  {192 0.16 32}
     XCB2Y2   {22.4 22.4}
     XMN2Y2A  {2.8 13.3 1}
     XMN2Y2B  {2.8 13.3 1}
-    XMD2Y2A  {48 0.15 4}
-    XMD2Y2B  {48 0.15 4}
-    XMD2Y2C  {48 0.15 4}
-    XMD2Y2D  {48 0.15 4}
-    XMU2Y2A  {48 0.15 4}
-    XMU2Y2B  {48 0.15 4}
-    XMU2Y2C  {48 0.15 4}
-    XMU2Y2D  {48 0.15 4}
-    XMF2Y2A  {96 0.16 16}
-    XMF2Y2B  {96 0.16 16}
+    XMD2Y2A  {48 0.17 4}
+    XMD2Y2B  {48 0.17 4}
+    XMD2Y2C  {48 0.17 4}
+    XMD2Y2D  {48 0.17 4}
+    XMU2Y2A  {48 0.17 4}
+    XMU2Y2B  {48 0.17 4}
+    XMU2Y2C  {48 0.17 4}
+    XMU2Y2D  {48 0.17 4}
+    XMF2Y2A  {192 0.16 32}
+    XMF2Y2B  {192 0.16 32}
     XCB2FB   {22.4 22.4}
     XMN2FBA  {2.8 13.3 1}
     XMN2FBB  {2.8 13.3 1}
-    XMD2FBA  {48 0.15 4}
-    XMD2FBB  {48 0.15 4}
-    XMD2FBC  {48 0.15 4}
-    XMD2FBD  {48 0.15 4}
-    XMU2FBA  {48 0.15 4}
-    XMU2FBB  {48 0.15 4}
-    XMU2FBC  {48 0.15 4}
-    XMU2FBD  {48 0.15 4}
-    XMF2FBA  {96 0.16 16}
-    XMF2FBB  {96 0.16 16}
+    XMD2FBA  {48 0.17 4}
+    XMD2FBB  {48 0.17 4}
+    XMD2FBC  {48 0.17 4}
+    XMD2FBD  {48 0.17 4}
+    XMU2FBA  {48 0.17 4}
+    XMU2FBB  {48 0.17 4}
+    XMU2FBC  {48 0.17 4}
+    XMU2FBD  {48 0.17 4}
+    XMF2FBA  {192 0.16 32}
+    XMF2FBB  {192 0.16 32}
     XM11     {48 0.18 8}
     XM12     {48 0.18 8}
     XM5      {3 3 1}
@@ -79,6 +79,7 @@ array set size {
     XM20B    {640 0.15 64}
     XM19     {64 4 4}
     XCC      {45 45}
+    XRZ      {0.35 57}
     TA_XM1   {408 0.25 24}
     TA_XM2   {408 0.25 24}
     TA_XM11  {0.42 1 1}
@@ -120,6 +121,7 @@ set pad_gap    1.4   ;# MIM plate to its top-plate landing pad
 set gen(p) sky130_fd_pr__pfet_01v8
 set gen(n) sky130_fd_pr__nfet_01v8_lvt
 set gen(c) sky130_fd_pr__cap_mim_m3_1
+set gen(r) sky130_fd_pr__res_high_po_0p35
 set polycont(p) 0.32
 set polycont(n) 0.275
 
@@ -216,6 +218,14 @@ proc mim {inst W L nets} {
     return $units
 }
 
+# One poly resistor cell: nets on its top and bottom heads and on its substrate ring
+proc res {inst W L nets} {
+    global cell
+    set b [gencell $inst r w $W l $L guard 1]
+    set cell($inst) [list res r $W $L 1 $nets [expr {[lindex $b 2] - [lindex $b 0]}] [expr {[lindex $b 3] - [lindex $b 1]}] 0]
+    return $inst
+}
+
 # Exits of a cell placed with its frame's lower left at x y: {net up|down x y}
 proc place {inst x y} {
     global cell polycont pitch_cache
@@ -224,6 +234,10 @@ proc place {inst x y} {
     if {$type == "mim"} {
         move to [expr {$x / 200.0}]um [expr {($y + [u 1.8]) / 200.0}]um
         return [mim_wires $inst $nets]
+    }
+    if {$type == "res"} {
+        move to [expr {$x / 200.0}]um [expr {$y / 200.0}]um
+        return [res_wires $inst $x $y]
     }
     move to [expr {$x / 200.0}]um [expr {$y / 200.0}]um
     lassign $nets d g s bulk
@@ -316,6 +330,9 @@ proc exits {inst} {
     if {$type == "mim"} {
         return [list [list [lindex $nets 0] up] [list [lindex $nets 1] down]]
     }
+    if {$type == "res"} {
+        return [list [list [lindex $nets 0] up] [list [lindex $nets 1] down] [list [lindex $nets 2] down]]
+    }
     lassign $nets d g s bulk
     if {$flip} {
         return [list [list $d down] [list $g up] [list $s up] [list $bulk down]]
@@ -348,6 +365,25 @@ proc mim_wires {inst nets} {
     via via2 $cx $ybot [u 0.4]
 
     return [list [list [lindex $nets 0] up $cx $ytop] [list [lindex $nets 1] down $cx $ybot]]
+}
+
+# Resistor landings: each head's metal1 to a via, the substrate ring's right side to VSS beside
+# the lower head
+proc res_wires {inst x y} {
+    global cell
+    lassign $cell($inst) type kind w l nf nets bw bh
+    set cx [expr {$x + $bw / 2}]
+    set cy [expr {$y + $bh / 2}]
+    set dy [u [expr {$l / 2.0 + 1.0}]]
+    set xr [expr {$cx + [u 0.74]}]
+    via via1 $cx [expr {$cy + $dy}]
+    via via1 $cx [expr {$cy - $dy}]
+    via mcon $xr [expr {$cy - $dy}] [u 0.17]
+    via via1 $xr [expr {$cy - $dy}]
+    return [list \
+        [list [lindex $nets 0] up $cx [expr {$cy + $dy}]] \
+        [list [lindex $nets 1] down $cx [expr {$cy - $dy}]] \
+        [list [lindex $nets 2] down $xr [expr {$cy - $dy}]]]
 }
 
 # ROWS AND CHANNELS
@@ -509,7 +545,8 @@ set staged 0
 # dummies at both ends; its devices are whole cells, so each pair's two devices stand apart and a
 # gradient along the row reaches them unequally (not common centroid). The four CB are
 # equal units in a 2x2 array with each bulk's pair on a diagonal, against an oxide gradient.
-# Each bulk's follower stacks share rows, away from the other bulk's.
+# Each bulk's follower stacks share rows, away from the other bulk's. CC stands on the last row
+# beside its nulling resistor, 16 equal poly segments in series.
 load jesquad_dda -force
 box values 0 0 0 0
 
@@ -596,7 +633,16 @@ foreach group {{{Y1 1Y1} {Y3 1Y3}} {{Y2 2Y2} {FB 2FB}}} bulk {BULK1 BULK2} {
 
 lappend rows [concat [mim XCB1Y1 {*}[sz XCB1Y1] {Y1 BULK1}] [mim XCB2Y2 {*}[sz XCB2Y2] {Y2 BULK2}]]
 lappend rows [concat [mim XCB2FB {*}[sz XCB2FB] {FB BULK2}] [mim XCB1Y3 {*}[sz XCB1Y3] {Y3 BULK1}]]
-lappend rows [mim XCC {*}[sz XCC] {W X}]
+# segment heads alternate between the channels above and below the row
+set rz [mim XCC {*}[sz XCC] {W XZ}]
+set prev XZ
+for {set k 1} {$k <= 16} {incr k} {
+    set next [expr {$k == 16 ? "X" : "RZ$k"}]
+    set nets [expr {$k % 2 ? [list $prev $next VSS] : [list $next $prev VSS]}]
+    lappend rz [res XRZ$k {*}[sz XRZ] $nets]
+    set prev $next
+}
+lappend rows $rz
 
 draw jesquad_dda $rows {VDD VSS Y1 Y2 Y3 FB W IB} {{A B} {C D} {D E} {BULK1 BULK2} {P1Y1 P1Y3} {P2Y2 P2FB}}
 finish jesquad_dda

@@ -7,46 +7,46 @@ module jesquad_model #(
   parameter real TSTEP_S = 2e-6,         // fixed integration step
 
   // DDA: single-pole open loop about VCM, input weights, bulk split
-  parameter real A0 = 7968.9,            // V/V, at 0.1 Hz
-  parameter real FP_DDA1_HZ = 1.4426,    // open-loop poles with each DDA's load
-  parameter real FP_DDA2_HZ = 1.4418,
-  parameter real FP_DDA3_HZ = 1.4266,
-  parameter real K_DDA1_Y1 = 1.0029,     // W3 into HP
-  parameter real K_DDA1_Y2 = 1,        // BP into HP
+  parameter real A0 = 8355.7,            // V/V, at 0.1 Hz
+  parameter real FP_DDA1_HZ = 1.2688,    // open-loop poles with each DDA's load
+  parameter real FP_DDA2_HZ = 1.2678,
+  parameter real FP_DDA3_HZ = 1.2504,
+  parameter real K_DDA1_Y1 = 1.0026,     // W3 into HP
+  parameter real K_DDA1_Y2 = 1,          // BP into HP
   parameter real K_DDA1_Y3 = 1.0,        // IN into HP, not fitted: it sets no pole
-  parameter real K_DDA2_Y1 = 1.0026,     // C1 node into BP
-  parameter real K_DDA3_Y2 = 0.99974,    // LP into W3
-  parameter real DDA_N2 = 0.15524,       // 1/V, error of a bulk whose inputs differ by d: N2 d^2
-  parameter real DDA_N3 = 0.010271,      // 1/V^2, N3 d^3
-  parameter real DDA_N4 = -0.60862,      // 1/V^3, N4 d^4 and N5 d^5, the bend near a rail
-  parameter real DDA_N5 = -0.04667,     // 1/V^4
-  parameter real DDA_RANGE_V = 0.47248,  // input difference beyond which N is held
+  parameter real K_DDA2_Y1 = 1.0025,     // C1 node into BP
+  parameter real K_DDA3_Y2 = 0.99989,    // LP into W3
+  parameter real DDA_N2 = 0.13816,       // 1/V, error of a bulk whose inputs differ by d: N2 d^2
+  parameter real DDA_N3 = 0.1809,        // 1/V^2, N3 d^3
+  parameter real DDA_N4 = -1.0814,       // 1/V^3, N4 d^4 and N5 d^5, the bend near a rail
+  parameter real DDA_N5 = -0.8725,       // 1/V^4
+  parameter real DDA_RANGE_V = 0.48488,  // input difference beyond which N is held
 
   // TA1 and TA2 in ranges L and H
   parameter real GM1_L_S = 2.8506e-09,
-  parameter real GM1_H_S = 2.22e-08,
+  parameter real GM1_H_S = 2.2224e-08,
   parameter real GM2_L_S = 2.2584e-09,
-  parameter real GM2_H_S = 1.7625e-08,
+  parameter real GM2_H_S = 1.7644e-08,
   parameter real VLIN1_L_V = 0.15567,    // tanh linear range
   parameter real VLIN1_H_V = 0.15651,
   parameter real VLIN2_L_V = 0.15552,
   parameter real VLIN2_H_V = 0.15634,
   parameter real FP_TA1_L_HZ = 990.67,   // internal pole
-  parameter real FP_TA1_H_HZ = 7244,
-  parameter real FP_TA2_L_HZ = 789.11,
-  parameter real FP_TA2_H_HZ = 5792.4,
+  parameter real FP_TA1_H_HZ = 7253.6,
+  parameter real FP_TA2_L_HZ = 789.03,
+  parameter real FP_TA2_H_HZ = 5797.1,
   parameter real TA_S_HI_V = 0.039402,   // output compliance: 1 - exp(-(VDD - vo) / S) sourcing,
   parameter real TA_S_LO_V = 0.030922,   // 1 - exp(-vo / S) sinking, with VDD = 2 VCM
 
   // INTEGRATING NODES: C1 or C2, TA output, next Y input, wires and load, at each range's fo
-  parameter real C1EFF_L_F = 6.8434e-12,
-  parameter real C1EFF_H_F = 6.8509e-12,
-  parameter real C2EFF_L_F = 1.421e-11,
-  parameter real C2EFF_H_F = 1.4215e-11,
-  parameter real G1_L_S = 3.8334e-11,
-  parameter real G1_H_S = 2.2683e-10,
-  parameter real G2_L_S = 3.2218e-11,
-  parameter real G2_H_S = 3.0476e-10,
+  parameter real C1EFF_L_F = 6.9436e-12,
+  parameter real C1EFF_H_F = 6.9517e-12,
+  parameter real C2EFF_L_F = 1.4351e-11,
+  parameter real C2EFF_H_F = 1.4355e-11,
+  parameter real G1_L_S = 3.8135e-11,
+  parameter real G1_H_S = 2.1559e-10,
+  parameter real G2_L_S = 3.2317e-11,
+  parameter real G2_H_S = 3.1099e-10,
 
   // REFERENCE: IREF over the fitted corner's IREF; the TAs run in weak inversion, so their gm,
   // output conductance and internal poles follow it in proportion (sweep bench: fo goes as

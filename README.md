@@ -154,7 +154,7 @@ currents are exponential in the same voltages, so the bulk level is linear in th
 inputs.
 
 In band the inputs are summed by these followers, not by the MIM capacitors, up to the hand-over
-frequency that the dda bench prints as bulk_corner_hz (231 Hz at ss_cold, 3.1 kHz at tt, 26 kHz at
+frequency that the dda bench prints as bulk_corner_hz (290 Hz at ss_cold, 3.2 kHz at tt, 25 kHz at
 ff_hot on the extracted core); the capacitors sum above it. At ss_cold that corner lies between the
 two ranges' fo, so mismatch of the DDA moves range L's gains and not range H's. This is why the ratio
 across mismatch misses at ss_cold (`signoff/pending`).
@@ -168,15 +168,16 @@ Until that path is built the VCM pin has no stated tolerance: the filter is spec
 
 ## Drawn core
 
-![Drawn DDTA core: the DDA with its four CB and CC on the left, the TA on the right](doc/ddta_core_layout.png)
+![Drawn DDTA core: the DDA with its four CB, CC and the nulling resistor on the left, the TA on the right](doc/ddta_core_layout.png)
 
 One DDTA is drawn (`layout/jesquad_ddta.tcl`, Magic's device generators placed and wired by explicit
-coordinates): the DDA leaf with its four input capacitors and CC, and the TA leaf. The input pair is a
+coordinates): the DDA leaf with its four input capacitors, CC and CC's nulling resistor (16 equal
+segments of res_high_po in series), and the TA leaf. The input pair is a
 common-centroid cross-quad of split wells, PPF1 and PPF2 are in common centroid with dummies, the four
 CB form a 2 x 2 common-centroid array, the TA pair's wells stand side by side, and each bulk's
 follower stacks share rows. The script says what each arrangement cancels. `signoff/ddta_core.toml`
 (kind analog) brings zero DRC errors in KLayout and Magic, an LVS match and the extraction, and holds
-the DDA's gain with its next stage as load (78.1, 77.0 and 71.6 dB at tt, ss_cold and ff_hot); its CI
+the DDA's gain with its next stage as load (78.5, 78.7 and 71.7 dB at tt, ss_cold and ff_hot); its CI
 run ends in SIGNOFF PASS. The extraction carries each n-well as a capacitor to the substrate (BULK1 and
 BULK2 about 60 fF each with their wiring, against the 0.4 pF that the first schematic assumed). A
 planted layout fault (one half of M7's well ring wired to BULK2) is caught by LVS.

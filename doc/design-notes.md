@@ -168,6 +168,42 @@ unless another run is named.
   66 dB, and 38.5 dB at +100 mV. The bulk level is set by the follower pairs, so the fix lies in
   the bulk path; the larger output resistance above took the +60 mV gain from 63.7 to 66.3 dB.
 
+- **THD at ff, 70 C and 0.55 V.** Low-pass THD read 2.06 % there against 1.5 (HD2 1.96 %; own row
+  thd_fast_low), from 0.26 % at ff_hot. Each pull-up mirror's diode stack (48/0.15 in fours) carried
+  its input nfet's current at 16 to 91 mV of VSG over the 80 mVpp input, since VCM is only 0.275 V
+  there. A diode at VSD = VSG under 4 UT copies 1/(1 - exp(-VSG/UT)) into its output, here 1.05 to
+  2.4 times, so each pull-up followed its input on a bent slope. A DC sweep of IN through the whole
+  filter read 1.42 mV of second-order error in LP at 40 mV (0.02-0.19 mV at the three corners), and
+  5.0 mV in W3. A second, smaller bend lies at the cold corners, where the follower's slope is under
+  the input nfet's (W3 bent 5.9 mV at ff, 0 C, 0.66 V). DDA1 sums W3 and IN through the same kind of
+  pair, so at DC the two bends cancel, but at 5 Hz LP lags IN by 10 deg and about a fifth of W3's
+  bend reaches LP (thd_fast_cold read 1.27 %). Fix: the mirror devices at L = 0.17, which holds each
+  diode's VSG at 2.6 UT or more over the input there, and the followers twice as wide (192/0.16 in
+  pairs), which bends W3 a third less at ff, 0 C and keeps the bulk 13 mV further under VDD at
+  ss_cold. THD now reads 0.26-0.63 % at the corners and that crossing, and 0.93 % at ff, 0 C, 0.66
+  V. The mirror's truer copy raised the follower path's in-band weight (0.60 to 0.70 at ff, 0.55 V)
+  and cost 6 to 9 deg of margin there; the nulling resistor below wins it back. Attempts, on the
+  schematic: mirror L = 0.16 (VSG from 1.3 UT; the DC sweep still gave 0.74 % of second harmonic),
+  0.18 (the input nfet keeps 136 mV of VDS at ss_cold, and dda_gain_p60 fell to 66.5 dB), 0.2 (93
+  mV), 0.3 and 0.6 (the pull-up starves at ss_cold, VSG reaches the supply); followers at L = 0.17
+  and 0.18 with 96 to 288 um (W3's bend at ff, 0 C fell to -1.1 mV, but the bulk rose to within 7 to
+  22 mV of VDD at ss_cold); followers at L = 0.165, which the generator draws at 0.17, so LVS
+  failed.
+- **DDA margin at ff, 0 C and 0.66 V.** The dda bench read 44.0 deg (crossing 7.4 kHz) and the loop
+  bench 42.0 deg (DDA2, range H) against 45 (own rows dda_pm_fast_cold and loop_pm_fast_cold). The
+  bulk's hand-over from followers to capacitors lay at 5.9 kHz, and the bulk transfer lagged 25 deg
+  at the crossing, while the amplifier added 18 deg beyond its integrator. Fix: a nulling resistor
+  in series with CC, 16 x 57 um of res_high_po (0.85 MOhm at tt), which puts a left-half-plane zero
+  near 46 kHz. The margins now read 50.6 deg and 48.2 deg there and 57.9-86.2 deg and 53.6-82.0 deg
+  at the three corners, so the own margin rows at tt and ff_hot are met too. Above the zero the
+  resistor lets X drive W, and the loop bench's return ratio rises to -1.4 dB near 0.5 MHz at
+  ff_hot, with +28 deg of phase. That is no instability, but the bench reads its margin at the last
+  fall through 1, so a larger resistor would read falsely. Attempts: 0.5 MOhm on the schematic and
+  0.65 MOhm drawn (54.8 deg at ff, 0.55 V against the own 55); 1 and 2 MOhm as ideal resistors (at 2
+  MOhm the return ratio crosses 1 above 200 kHz); the output stage at 30 times IB (+1.3 deg,
+  dropped); CC from W to the self-cascode midpoint X1 (the loop oscillates, since that node carries
+  nanoamperes).
+
 ## Second bulk path (design study, not yet built)
 
 The second bulk path of the architecture (each input to its bulk through CB and a matched poly
@@ -519,6 +555,12 @@ the extracted DDA and TA with the bias schematic.
   module's top bit, so the first try clocked the controller with its request. XSPICE also writes a
   timepoint twice where a digital event falls on it; post_mode.py keeps the last solution of each
   repeated time.
+- **TA figures from a false operating point.** With the drawn DDA of the THD and margin fixes, the
+  ddta bench read ta_phase_L of -7.5 deg at tt and 4.7 deg at ss_cold, and a TA DC gain of 5-8 dB.
+  Its DC loop from the output back to Y2 ran through 1e15 Ohm, the operating point failed gmin and
+  source stepping there, and ngspice fell back to a transient operating point that left Y2 near 0 V
+  behind its 1 F capacitor. At 1e14 Ohm, still 4000 times the TA's output resistance, the operating
+  point converges at every corner and the figures return to 2.39, 2.78 and 1.75 deg.
 
 ## Layout
 
