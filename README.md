@@ -25,81 +25,83 @@ bias tree selects the 1:8 ratio of the TA tails with the range pin.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| lp_fo_L | >= 28, <= 52 Hz | 39.83 | 35.06 | 45.75 |
-| lp_fo_H | >= 224, <= 416 Hz | 310.8 | 265 | 363.1 |
-| lp_q_L | >= 0.60095, <= 0.81305 | 0.6774 | 0.6972 | 0.6763 |
-| lp_q_H | >= 0.60095, <= 0.81305 | 0.7101 | 0.7716 | 0.7185 |
-| fo_ratio | >= 7.36, <= 8.64 | 7.804 | 7.559 | 7.936 |
-| fo_ratio_mm | >= 7.36, <= 8.64 | 7.601..7.984 (3sigma of 30 samples) | 5.404..9.726 (3sigma of 30 samples) | 7.797..8.058 (3sigma of 30 samples) |
-| dda_gain | >= 66 dB | 78.05 | 76.98 | 71.55 |
-| dda_pm | >= 45 deg | 52.61 | 79.51 | 52.92 |
-| loop_pm | >= 45 deg | 48.58 | 75.19 | 51.1 |
-| startup | <= 100 ms | 25.61 | 49.45 | 20.94 |
-| thd_L | <= 1.5 % | 0.4104 | 0.5752 | 0.2621 |
-| noise_H | <= 200 uV | 136.9 |  |  |
-| idd_H | <= 2.5 uA | 0.9495 |  |  |
-| model_fo | <= 5 % | 0.3112 | 0.3074 | 0.491 |
+| lp_fo_L | >= 28, <= 52 Hz | 39.33 | 34.39 | 45.11 |
+| lp_fo_H | >= 224, <= 416 Hz | 307.3 | 261.1 | 360.7 |
+| lp_q_L | >= 0.60095, <= 0.81305 | 0.6778 | 0.6898 | 0.6727 |
+| lp_q_H | >= 0.60095, <= 0.81305 | 0.7135 | 0.7513 | 0.7292 |
+| fo_ratio | >= 7.36, <= 8.64 | 7.813 | 7.592 | 7.997 |
+| fo_ratio_mm | >= 7.36, <= 8.64 | 7.599..8.015 (3sigma of 30 samples) | 6.067..9.251 (3sigma of 30 samples) | 7.836..8.13 (3sigma of 30 samples) |
+| dda_gain | >= 66 dB | 78.47 | 78.66 | 71.73 |
+| dda_pm | >= 45 deg | 57.92 | 86.22 | 63.99 |
+| loop_pm | >= 45 deg | 53.6 | 82 | 62.29 |
+| startup | <= 100 ms | 25.37 | 48.75 | 21.09 |
+| thd_L | <= 1.5 % | 0.2566 | 0.564 | 0.2834 |
+| noise_H | <= 200 uV | 134.6 |  |  |
+| idd_H | <= 2.5 uA | 0.9401 |  |  |
+| model_fo | <= 5 % | 0.2306 | 0.4733 | 0.103 |
 | ctl_bench | <= 0 | 0 |  |  |
 | ctl_reset | <= 0 | 0 |  |  |
 | flow_violations | <= 0 | 0 |  |  |
 | flow_slack_slow | >= 0 ns | 0.3929 |  |  |
 | flow_slack_fast | >= 0 ns | 0.0979 |  |  |
-| dr | >= 50 dB (stretch) | 63.17 |  |  |
-| lp_offset | >= -10, <= 10 mV (stretch) | -51.6..49.97 (3sigma of 30 samples) |  |  |
-| model_fo_ratio | >= 7.36, <= 8.64 | 7.822 | 7.604 | 7.984 |
-| typ_fo_L | >= 28, <= 52 Hz | 39.83 |  |  |
-| typ_fo_H | >= 224, <= 416 Hz | 310.8 |  |  |
-| typ_q_L | >= 0.60095, <= 0.81305 | 0.6774 |  |  |
-| typ_q_H | >= 0.60095, <= 0.81305 | 0.7101 |  |  |
-| typ_fo_ratio | >= 7.36, <= 8.64 | 7.804 |  |  |
-| lp_att_L | >= 45 dB | 54.7 | 55.68 | 53.07 |
-| lp_att_H | >= 45 dB | 59.38 | 66.55 | 55.65 |
-| dda_beta_inband | >= 0.3 | 0.7667 | 0.5504 | 0.7206 |
-| dda_m1 | <= 0.8 | 0.5295 | 0.5839 | 0.7154 |
-| dda_m2 | <= 0.8 | 0.6093 | 0.6128 | 0.6327 |
-| dda_pm_margin | >= 55 deg | 52.61 | 79.51 | 52.92 |
-| loop_pm_margin | >= 50 deg | 48.58 | 75.19 | 51.1 |
-| dda_gain_margin | >= 69 dB | 78.05 | 76.98 | 71.55 |
-| dda_gain_p60 | >= 66 dB |  | 66.79 |  |
-| dda_gain_m60 | >= 66 dB |  | 79.75 |  |
-| dda_bulk_headroom | >= 94 mV |  | 33.68 |  |
-| gmin_move | <= 1 mV | 0.0001604 | 0.0008437 | 0.0001354 |
-| lp_dc_level | >= -50, <= 50 mV | -0.4975 | 0.2264 | -3.279 |
+| dr | >= 50 dB (stretch) | 60.13 |  |  |
+| lp_offset | >= -10, <= 10 mV (stretch) | -60.62..57.77 (3sigma of 30 samples) |  |  |
+| model_fo_ratio | >= 7.36, <= 8.64 | 7.825 | 7.573 | 7.988 |
+| typ_fo_L | >= 28, <= 52 Hz | 39.33 |  |  |
+| typ_fo_H | >= 224, <= 416 Hz | 307.3 |  |  |
+| typ_q_L | >= 0.60095, <= 0.81305 | 0.6778 |  |  |
+| typ_q_H | >= 0.60095, <= 0.81305 | 0.7135 |  |  |
+| typ_fo_ratio | >= 7.36, <= 8.64 | 7.813 |  |  |
+| lp_att_L | >= 45 dB | 54.59 | 55.22 | 53.03 |
+| lp_att_H | >= 45 dB | 62.86 | 69.92 | 57.42 |
+| dda_beta_inband | >= 0.3 | 0.7824 | 0.6391 | 0.7405 |
+| dda_m1 | <= 0.8 | 0.5277 | 0.5817 | 0.7553 |
+| dda_m2 | <= 0.8 | 0.6086 | 0.6154 | 0.6375 |
+| dda_pm_margin | >= 55 deg | 57.92 | 86.22 | 63.99 |
+| loop_pm_margin | >= 50 deg | 53.6 | 82 | 62.29 |
+| dda_gain_margin | >= 69 dB | 78.47 | 78.66 | 71.73 |
+| dda_gain_p60 | >= 66 dB |  | 71.22 |  |
+| dda_gain_m60 | >= 66 dB |  | 80.44 |  |
+| dda_bulk_headroom | >= 94 mV |  | 46.97 |  |
+| gmin_move | <= 1 mV | 0.0001994 | 0.001389 | 0.0002149 |
+| lp_dc_level | >= -50, <= 50 mV | -0.6348 | -1.09 | -4.269 |
 | iref_headroom | >= 0.1 V | 0.3035 | 0.2122 | 0.418 |
 | iset_vsd | >= 0.1 V | 0.2118 | 0.1006 | 0.3474 |
 | iset2_vsd | >= 0.1 V | 0.2181 | 0.1062 | 0.3545 |
 | iset1_junction | <= 1 % | 0.01015 | 0.01148 | 0.8013 |
 | iset2_junction | <= 1 % | 0.008434 | 0.0118 | 1.034 |
 | ib_vsd | >= 0.1 V | 0.2809 | 0.1946 | 0.3882 |
-| dda_gain_fast_low | >= 66 dB |  |  | 68.82 (vdd=0.55) |
-| dda_pm_margin_fast_low | >= 55 deg |  |  | 58.18 (vdd=0.55) |
-| loop_pm_margin_fast_low | >= 50 deg |  |  | 55.57 (vdd=0.55) |
-| dda_gain_margin_fast_low | >= 69 dB |  |  | 68.82 (vdd=0.55) |
-| thd_fast_cold | <= 1.5 % |  |  | 1.272 (temp=0) |
-| q_mm_L | >= 0.60095, <= 0.81305 | 0.5751..0.7649 (3sigma of 30 samples) | 0.403..0.9852 (3sigma of 30 samples) | 0.5943..0.7517 (3sigma of 30 samples) |
-| q_mm_H | >= 0.60095, <= 0.81305 | 0.5844..0.8279 (3sigma of 30 samples) | 0.2746..1.273 (3sigma of 30 samples) | 0.6284..0.8015 (3sigma of 30 samples) |
-| loop_damping | >= 0.4 | 0.5828 | 0.7797 | 0.4488 |
-| step_damping | >= 0.4 | 0.7797 | 0.7543 | 0.7797 |
-| bp_gain_L | >= -0.5, <= 0.5 dB | 0.4116 | 0.7917 | 0.5308 |
-| bp_gain_H | >= -0.5, <= 0.5 dB | 0.8408 | 1.643 | 0.9996 |
-| hp_gain_L | >= -0.5, <= 0.5 dB | 0.6944 | 1.007 | 0.8415 |
-| hp_gain_H | >= -0.5, <= 0.5 dB | 2.993 | 0.05885 | 1.644 |
-| ta_phase_L | <= 3 deg | 2.381 | 2.771 | 1.742 |
-| ta_phase_H | <= 3 deg | 2.626 | 3.031 | 2.122 |
-| ta_dc_gain_L | >= 46 dB | 37.15 | 37.09 | 34.75 |
-| ta_dc_gain_H | >= 46 dB | 36.77 | 36.55 | 35.59 |
-| iref_exponent_L | >= 0.9, <= 1.1 | 0.9794 |  |  |
-| iref_exponent_H | >= 0.9, <= 1.1 | 0.972 |  |  |
-| iset_settle_lh | <= 10 ms | 5.395 | 8.981 | 3.966 |
-| iset_settle_hl | <= 20 ms | 14.51 | 17.86 | 4.234 |
-| lp_excursion | <= 40 mV | 24.23 | 24.85 | 5.795 |
-| lp_settle_lh | <= 10 ms | 4.722 | 6.399 | 3.327 |
-| lp_settle_hl | <= 80 ms | 15.48 | 17.06 | 10.28 |
-| ready_margin | >= 0 ms | 8.309 | 6.632 | 9.704 |
+| dda_gain_fast_low | >= 66 dB |  |  | 69.71 (vdd=0.55) |
+| dda_pm_margin_fast_low | >= 55 deg |  |  | 59.13 (vdd=0.55) |
+| loop_pm_margin_fast_low | >= 50 deg |  |  | 55.66 (vdd=0.55) |
+| dda_gain_margin_fast_low | >= 69 dB |  |  | 69.71 (vdd=0.55) |
+| thd_fast_cold | <= 1.5 % |  |  | 0.9329 (temp=0) |
+| thd_fast_low | <= 1.5 % |  |  | 0.6283 (vdd=0.55) |
+| dda_pm_fast_cold | >= 45 deg |  |  | 50.64 (temp=0) |
+| loop_pm_fast_cold | >= 45 deg |  |  | 48.18 (temp=0) |
+| q_mm_L | >= 0.60095, <= 0.81305 | 0.5918..0.7686 (3sigma of 30 samples) | 0.4626..0.9276 (3sigma of 30 samples) | 0.6062..0.7428 (3sigma of 30 samples) |
+| q_mm_H | >= 0.60095, <= 0.81305 | 0.6051..0.828 (3sigma of 30 samples) | 0.4121..1.062 (3sigma of 30 samples) | 0.6549..0.8049 (3sigma of 30 samples) |
+| loop_damping | >= 0.4 | 0.6748 | 0.7797 | 0.6516 |
+| step_damping | >= 0.4 | 0.7797 | 0.7748 | 0.7777 |
+| bp_gain_L | >= -0.5, <= 0.5 dB | 0.4006 | 0.6275 | 0.5571 |
+| bp_gain_H | >= -0.5, <= 0.5 dB | 0.8679 | 1.378 | 1.138 |
+| hp_gain_L | >= -0.5, <= 0.5 dB | 0.6901 | 0.9386 | 0.8821 |
+| hp_gain_H | >= -0.5, <= 0.5 dB | 2.832 | -0.4431 | 1.498 |
+| ta_phase_L | <= 3 deg | 2.387 | 2.775 | 1.751 |
+| ta_phase_H | <= 3 deg | 2.632 | 3.035 | 2.131 |
+| ta_dc_gain_L | >= 46 dB | 37.15 | 37.09 | 34.76 |
+| ta_dc_gain_H | >= 46 dB | 36.77 | 36.55 | 35.6 |
+| iref_exponent_L | >= 0.9, <= 1.1 | 0.9789 |  |  |
+| iref_exponent_H | >= 0.9, <= 1.1 | 0.9717 |  |  |
+| iset_settle_lh | <= 10 ms | 5.456 | 8.981 | 3.968 |
+| iset_settle_hl | <= 20 ms | 14.51 | 17.87 | 4.234 |
+| lp_excursion | <= 40 mV | 24.3 | 25.16 | 5.954 |
+| lp_settle_lh | <= 10 ms | 4.696 | 7.272 | 3.337 |
+| lp_settle_hl | <= 80 ms | 15.3 | 17.93 | 10.09 |
+| ready_margin | >= 0 ms | 8.335 | 5.759 | 9.694 |
 
 Figures come from the clean-clone CI run (`.ci/run`, which runs `make test` and with it `signoff run
-signoff/jesquad.toml`) at commit 9726ced, whose tree outside `doc/` is that of 8b1c610 (the commit that the
-datasheet names). Every transistor row is simulated with the DDA and TA
+signoff/jesquad.toml`) at commit 163e041, the commit that the datasheet names. Every transistor row is simulated with the DDA and TA
 extracted from the drawn core (`layout/jesquad_ddta.tcl`, capacitance only, wells included) and the
 bias tree as a schematic; signoff's own report calls such rows "on the schematic" because the bias is
 not drawn. Model rows come from the real-number model fitted at that corner, and the controller's
@@ -125,16 +127,18 @@ Before drawing, the schematic with estimated loads on every internal node read 5
 A damping figure of 0.7797 is the bound that the ring measurement gives when the second swing (or
 the step's overshoot) stays under 2 % of the first: at least that well damped.
 
-Outside CI, at commit f9dc890 (before the bias tree's single reference), the ac, dda and ddta benches were also run with the passives against the transistors (ss
-at 0.55 V and 0 C with low R and C, ff at 0.66 V and 70 C with high R and C, a scratch configuration
-that adds those two corners): Q reads 0.675-0.806 there, and the misses are the rows already missed at
-the three corners.
+Outside CI, on the tree of 163e041, the ac, dda, loop, dc and startup benches were also run with the
+passives against the transistors (ss at 0.55 V and 0 C with low R and C, ff at 0.66 V and 70 C with
+high R and C, a scratch configuration that adds those two corners) and at ss 70 C and ss 0.66 V:
+Q reads 0.660-0.765 there, and the misses are the rows already missed at the three corners. The
+pending list's crossings statement names every crossing run and its THD.
 
-A clean clone's `.ci/run` (commit 9726ced, empty HOME, 8 cores) took 2598 s after installing its
-Python packages, over the 30 minutes that CI aims at (the earlier release took 1628 s; not yet traced); it ended with SIGNOFF PASS for `signoff/ddta_core.toml` and SIGNOFF OPEN for
+A clean clone's `.ci/run` (commit 163e041, empty HOME, 8 cores) took 3159 s after installing its
+Python packages, over the 30 minutes that CI aims at (the run at 9726ced took 2598 s and the release
+before it 1628 s; not yet traced); it ended with SIGNOFF PASS for `signoff/ddta_core.toml` and SIGNOFF OPEN for
 `signoff/jesquad.toml`, so the filter is not signed off. The three planted faults of the filter's
-configuration were caught there: the PPF1 slip by loop_pm (-83 to -95 deg), the settle count of the
-wrong range by ctl_bench (17 failures), and the missing ISET1 slice by model_fo_ratio (7.17 at
+configuration were caught there: the PPF1 slip by loop_pm (-85 to -62 deg), the settle count of the
+wrong range by ctl_bench (17 failures), and the missing ISET1 slice by model_fo_ratio (7.13 at
 ss_cold). The datasheet, `doc/datasheet.md`, was built from that run by `doc/make_datasheet.py`, which
 `make datasheet` runs.
 
@@ -272,19 +276,19 @@ analog clock would cost the extracted filter several timepoints a period.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| ISET1 and ISET2 within 1 %, L to H | <= 10 ms | 5.4 | 9.0 | 4.0 |
+| ISET1 and ISET2 within 1 %, L to H | <= 10 ms | 5.5 | 9.0 | 4.0 |
 | ISET1 and ISET2 within 1 %, H to L | <= 20 ms | 14.5 | 17.9 | 4.2 |
-| LP's largest departure from its new steady response | <= 40 mV | 24.2 | 24.9 | 5.8 |
-| LP within 1 % of the input amplitude, L to H | <= 10 ms | 4.7 | 6.4 | 3.3 |
-| LP within 1 % of the input amplitude, H to L | <= 80 ms | 15.5 | 17.1 | 10.3 |
-| ready after LP has settled | >= 0 ms | 8.3 | 6.6 | 9.7 |
+| LP's largest departure from its new steady response | <= 40 mV | 24.3 | 25.2 | 6.0 |
+| LP within 1 % of the input amplitude, L to H | <= 10 ms | 4.7 | 7.3 | 3.3 |
+| LP within 1 % of the input amplitude, H to L | <= 80 ms | 15.3 | 17.9 | 10.1 |
+| ready after LP has settled | >= 0 ms | 8.3 | 5.8 | 9.7 |
 
-Figures are from the CI run at 9726ced. Most of the departure is the real difference between the two
+Figures are from the CI run at 163e041. Most of the departure is the real difference between the two
 ranges' steady responses at 20 Hz. The settle counts in `rtl/jesquad_ctl.sv` come from these
 times at ss_cold with margin: 13 ms into range H (twice the measured change) and 80.4 ms into range
 L (ten envelope time constants at the lowest fo_L that the specification allows, 28 Hz). The start-up
-count of 100 ms covers LP's settling 64 ms after the supply ramp at ss_cold. With one reference in
-both ranges fo_ratio_mm reads 7.60-7.98 at tt and 7.80-8.06 at ff_hot; H to L now takes 17.9 ms at ss_cold
+count of 100 ms covers LP's settling 63 ms after the supply ramp at ss_cold. With one reference in
+both ranges fo_ratio_mm reads 7.60-8.02 at tt and 7.84-8.13 at ff_hot; H to L now takes 17.9 ms at ss_cold
 against 20, since the idle slices' larger diode stays on their line while it is lifted.
 
 ## Real-number model
@@ -299,12 +303,12 @@ extracted), runs the model's response, and runs the transistor filter's AC in th
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| model_fo, worse range (limit 5 %) | 0.31 % | 0.31 % | 0.49 % |
-| model fo_ratio (own row, 7.36-8.64) | 7.82 | 7.60 | 7.98 |
+| model_fo, worse range (limit 5 %) | 0.23 % | 0.47 % | 0.10 % |
+| model fo_ratio (own row, 7.36-8.64) | 7.82 | 7.57 | 7.99 |
 
 The `dr` bench reads the stretch row dr at tt on the model fitted there: LP reaches 1 % THD at
-20 Hz in range H at 197 mV rms, over 136.9 uV rms of LP noise from the transistors' `.noise` in the
-same bench, 63.2 dB. The model's large-signal limits are the TA's output compliance, the DDA outputs'
+20 Hz in range H at 137 mV rms, over 134.6 uV rms of LP noise from the transistors' `.noise` in the
+same bench, 60.1 dB. The model's large-signal limits are the TA's output compliance, the DDA outputs'
 rails and the summer's static curve, so the figure near the rails is the model's, not a transistor
 measurement. Its defaults are the tt fit of `make model`.
 

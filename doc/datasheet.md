@@ -12,7 +12,7 @@ output stage, followed by a bulk-driven transconductor. A PMOS bias tree switche
 transconductors' tails 1:8 with RANGE. A small controller (`rtl/jesquad_ctl.sv`) drives RANGE and
 tells the system when the outputs are valid.
 
-Every figure below comes from `signoff run signoff/jesquad.toml` (report version 1.6c, verdict OPEN) and `signoff run signoff/ddta_core.toml` (verdict PASS), at commit 8b1c610. The DDA and TA are simulated as extracted from their
+Every figure below comes from `signoff run signoff/jesquad.toml` (report version 1.6c, verdict OPEN) and `signoff run signoff/ddta_core.toml` (verdict PASS), at commit 163e041. The DDA and TA are simulated as extracted from their
 drawn layout and the bias tree as its schematic, unless a row says otherwise.
 
 ## Pins
@@ -58,20 +58,20 @@ mean + 3 sigma.
 
 | row | limit | least | greatest | corners | from | status |
 |---|---|---|---|---|---|---|
-| Low-pass fo, range L (lp_fo_L) | >= 28, <= 52 Hz | 35.06 | 45.75 | tt, ss_cold, ff_hot | extracted DDA and TA, schematic bias | met |
-| Low-pass fo, range H (lp_fo_H) | >= 224, <= 416 Hz | 265 | 363.1 | tt, ss_cold, ff_hot | extracted DDA and TA, schematic bias | met |
-| Low-pass Q, range L (lp_q_L) | >= 0.60095, <= 0.81305 | 0.6763 | 0.6972 | tt, ss_cold, ff_hot | extracted DDA and TA, schematic bias | met |
-| Low-pass Q, range H (lp_q_H) | >= 0.60095, <= 0.81305 | 0.7101 | 0.7716 | tt, ss_cold, ff_hot | extracted DDA and TA, schematic bias | met |
-| fo(H)/fo(L) (fo_ratio) | >= 7.36, <= 8.64 | 7.559 | 7.936 | tt, ss_cold, ff_hot | extracted DDA and TA, schematic bias | met |
-| fo(H)/fo(L) across mismatch at every corner, mean and 3 sigma (fo_ratio_mm) | >= 7.36, <= 8.64 | 5.404 | 9.726 | tt, ss_cold, ff_hot, 3 sigma of the mismatch samples | extracted DDA and TA, schematic bias | open (pending) |
-| DDA open-loop gain, next stage as load (dda_gain) | >= 66 dB | 71.55 | 78.05 | tt, ss_cold, ff_hot | extracted DDA and TA, schematic bias | met |
-| DDA phase margin, next stage as load (dda_pm) | >= 45 deg | 52.61 | 79.51 | tt, ss_cold, ff_hot | extracted DDA and TA, schematic bias | met |
-| Least phase margin of the three DDA loops in the filter (loop_pm) | >= 45 deg | 48.58 | 75.19 | tt, ss_cold, ff_hot | extracted DDA and TA, schematic bias | met |
-| Bias start-up: supply current and outputs settled after a supply step (startup) | <= 100 ms | 20.94 | 49.45 | tt, ss_cold, ff_hot | extracted DDA and TA, schematic bias | met |
-| Low-pass THD, 80 mVpp at 5 Hz, range L (thd_L) | <= 1.5 % | 0.2621 | 0.5752 | tt, ss_cold, ff_hot | extracted DDA and TA, schematic bias | met |
-| Low-pass output noise 0.1 Hz-1 kHz, range H (noise_H) | <= 200 uV | 136.9 | 136.9 | tt | extracted DDA and TA, schematic bias | met |
-| Supply current, range H (idd_H) | <= 2.5 uA | 0.9495 | 0.9495 | tt | extracted DDA and TA, schematic bias | met |
-| Real-number model fo against the transistors, worse range (model_fo) | <= 5 % | 0.3074 | 0.491 | tt, ss_cold, ff_hot | model | met |
+| Low-pass fo, range L (lp_fo_L) | >= 28, <= 52 Hz | 34.39 | 45.11 | tt, ss_cold, ff_hot | extracted DDA and TA, schematic bias | met |
+| Low-pass fo, range H (lp_fo_H) | >= 224, <= 416 Hz | 261.1 | 360.7 | tt, ss_cold, ff_hot | extracted DDA and TA, schematic bias | met |
+| Low-pass Q, range L (lp_q_L) | >= 0.60095, <= 0.81305 | 0.6727 | 0.6898 | tt, ss_cold, ff_hot | extracted DDA and TA, schematic bias | met |
+| Low-pass Q, range H (lp_q_H) | >= 0.60095, <= 0.81305 | 0.7135 | 0.7513 | tt, ss_cold, ff_hot | extracted DDA and TA, schematic bias | met |
+| fo(H)/fo(L) (fo_ratio) | >= 7.36, <= 8.64 | 7.592 | 7.997 | tt, ss_cold, ff_hot | extracted DDA and TA, schematic bias | met |
+| fo(H)/fo(L) across mismatch at every corner, mean and 3 sigma (fo_ratio_mm) | >= 7.36, <= 8.64 | 6.067 | 9.251 | tt, ss_cold, ff_hot, 3 sigma of the mismatch samples | extracted DDA and TA, schematic bias | open (pending) |
+| DDA open-loop gain, next stage as load (dda_gain) | >= 66 dB | 71.73 | 78.66 | tt, ss_cold, ff_hot | extracted DDA and TA, schematic bias | met |
+| DDA phase margin, next stage as load (dda_pm) | >= 45 deg | 57.92 | 86.22 | tt, ss_cold, ff_hot | extracted DDA and TA, schematic bias | met |
+| Least phase margin of the three DDA loops in the filter (loop_pm) | >= 45 deg | 53.6 | 82 | tt, ss_cold, ff_hot | extracted DDA and TA, schematic bias | met |
+| Bias start-up: supply current and outputs settled after a supply step (startup) | <= 100 ms | 21.09 | 48.75 | tt, ss_cold, ff_hot | extracted DDA and TA, schematic bias | met |
+| Low-pass THD, 80 mVpp at 5 Hz, range L (thd_L) | <= 1.5 % | 0.2566 | 0.564 | tt, ss_cold, ff_hot | extracted DDA and TA, schematic bias | met |
+| Low-pass output noise 0.1 Hz-1 kHz, range H (noise_H) | <= 200 uV | 134.6 | 134.6 | tt | extracted DDA and TA, schematic bias | met |
+| Supply current, range H (idd_H) | <= 2.5 uA | 0.9401 | 0.9401 | tt | extracted DDA and TA, schematic bias | met |
+| Real-number model fo against the transistors, worse range (model_fo) | <= 5 % | 0.103 | 0.4733 | tt, ss_cold, ff_hot | model | met |
 | Controller bench failures (ctl_bench) | <= 0 | 0 | 0 | one run | logic, Icarus | met |
 | Unknown controller outputs after reset (ctl_reset) | <= 0 | 0 | 0 | one run | logic, Icarus | met |
 | Routing and DRC violations of the controller (flow_violations) | <= 0 | 0 | 0 | one run | layout, stock flow | met |
@@ -82,8 +82,8 @@ Stretch rows, printed and gating nothing:
 
 | row | limit | least | greatest | corners | from | status |
 |---|---|---|---|---|---|---|
-| Dynamic range, range H (dr) | >= 50 dB (stretch) | 63.17 | 63.17 | tt | model, with transistor noise | stretch, met |
-| Low-pass output offset, untrimmed, mean and 3 sigma (lp_offset) | >= -10, <= 10 mV (stretch) | -51.6 | 49.97 | tt, 3 sigma of the mismatch samples | extracted DDA and TA, schematic bias | stretch, missed |
+| Dynamic range, range H (dr) | >= 50 dB (stretch) | 60.13 | 60.13 | tt | model, with transistor noise | stretch, met |
+| Low-pass output offset, untrimmed, mean and 3 sigma (lp_offset) | >= -10, <= 10 mV (stretch) | -60.62 | 57.77 | tt, 3 sigma of the mismatch samples | extracted DDA and TA, schematic bias | stretch, missed |
 
 ## Further figures
 
@@ -91,56 +91,59 @@ These are the project's own rows, beyond the specification's.
 
 | row | limit | least | greatest | from | status |
 |---|---|---|---|---|---|
-| fo(H)/fo(L) of the real-number model fitted at the corner, the specification's 8.0 within 8 % | >= 7.36, <= 8.64 | 7.604 | 7.984 | model | met |
-| Low-pass fo, range L, typical | >= 28, <= 52 Hz | 39.83 | 39.83 | extracted DDA and TA, schematic bias | met |
-| Low-pass fo, range H, typical | >= 224, <= 416 Hz | 310.8 | 310.8 | extracted DDA and TA, schematic bias | met |
-| Low-pass Q, range L, typical | >= 0.60095, <= 0.81305 | 0.6774 | 0.6774 | extracted DDA and TA, schematic bias | met |
-| Low-pass Q, range H, typical | >= 0.60095, <= 0.81305 | 0.7101 | 0.7101 | extracted DDA and TA, schematic bias | met |
-| fo(H)/fo(L), typical | >= 7.36, <= 8.64 | 7.804 | 7.804 | extracted DDA and TA, schematic bias | met |
-| LP attenuation at 20 fo against its pass band, range L (ideal second order: 52 dB) | >= 45 dB | 53.07 | 55.68 | extracted DDA and TA, schematic bias | met |
-| LP attenuation at 20 fo against its pass band, range H (ideal second order: 52 dB) | >= 45 dB | 55.65 | 66.55 | extracted DDA and TA, schematic bias | met |
-| In-band divider ratio from FB to the MI-MOST bulk | >= 0.3 | 0.5504 | 0.7667 | extracted DDA and TA, schematic bias | met |
-| PPF1 feedback factor, well below latching | <= 0.8 | 0.5295 | 0.7154 | extracted DDA and TA, schematic bias | met |
-| PPF2 feedback factor, well below latching | <= 0.8 | 0.6093 | 0.6327 | extracted DDA and TA, schematic bias | met |
-| DDA phase margin, the design's margin over the specification's 45 deg | >= 55 deg | 52.61 | 79.51 | extracted DDA and TA, schematic bias | open (pending) |
-| Phase margin of each DDA in the filter, the design's margin over the specification's 45 deg | >= 50 deg | 48.58 | 75.19 | extracted DDA and TA, schematic bias | open (pending) |
-| DDA open-loop gain, the design's margin over the specification's 66 dB | >= 69 dB | 71.55 | 78.05 | extracted DDA and TA, schematic bias | met |
-| DDA open-loop gain with Y1 60 mV above mid-supply, the specification's 66 dB | >= 66 dB | 66.79 | 66.79 | extracted DDA and TA, schematic bias | met |
-| DDA open-loop gain with Y1 60 mV below mid-supply, the specification's 66 dB | >= 66 dB | 79.75 | 79.75 | extracted DDA and TA, schematic bias | met |
-| VDD less the higher MI-MOST bulk at the operating point, at least 4 UT | >= 94 mV | 33.68 | 33.68 | extracted DDA and TA, schematic bias | open (pending) |
-| Largest move of a bulk, W, LP or integrator node when gmin falls from 1e-15 to 1e-16 S | <= 1 mV | 0.0001354 | 0.0008437 | extracted DDA and TA, schematic bias | met |
-| LP operating point against mid-supply, nominal devices | >= -50, <= 50 mV | -3.279 | 0.2264 | extracted DDA and TA, schematic bias | met |
+| fo(H)/fo(L) of the real-number model fitted at the corner, the specification's 8.0 within 8 % | >= 7.36, <= 8.64 | 7.573 | 7.988 | model | met |
+| Low-pass fo, range L, typical | >= 28, <= 52 Hz | 39.33 | 39.33 | extracted DDA and TA, schematic bias | met |
+| Low-pass fo, range H, typical | >= 224, <= 416 Hz | 307.3 | 307.3 | extracted DDA and TA, schematic bias | met |
+| Low-pass Q, range L, typical | >= 0.60095, <= 0.81305 | 0.6778 | 0.6778 | extracted DDA and TA, schematic bias | met |
+| Low-pass Q, range H, typical | >= 0.60095, <= 0.81305 | 0.7135 | 0.7135 | extracted DDA and TA, schematic bias | met |
+| fo(H)/fo(L), typical | >= 7.36, <= 8.64 | 7.813 | 7.813 | extracted DDA and TA, schematic bias | met |
+| LP attenuation at 20 fo against its pass band, range L (ideal second order: 52 dB) | >= 45 dB | 53.03 | 55.22 | extracted DDA and TA, schematic bias | met |
+| LP attenuation at 20 fo against its pass band, range H (ideal second order: 52 dB) | >= 45 dB | 57.42 | 69.92 | extracted DDA and TA, schematic bias | met |
+| In-band divider ratio from FB to the MI-MOST bulk | >= 0.3 | 0.6391 | 0.7824 | extracted DDA and TA, schematic bias | met |
+| PPF1 feedback factor, well below latching | <= 0.8 | 0.5277 | 0.7553 | extracted DDA and TA, schematic bias | met |
+| PPF2 feedback factor, well below latching | <= 0.8 | 0.6086 | 0.6375 | extracted DDA and TA, schematic bias | met |
+| DDA phase margin, the design's margin over the specification's 45 deg | >= 55 deg | 57.92 | 86.22 | extracted DDA and TA, schematic bias | met |
+| Phase margin of each DDA in the filter, the design's margin over the specification's 45 deg | >= 50 deg | 53.6 | 82 | extracted DDA and TA, schematic bias | met |
+| DDA open-loop gain, the design's margin over the specification's 66 dB | >= 69 dB | 71.73 | 78.66 | extracted DDA and TA, schematic bias | met |
+| DDA open-loop gain with Y1 60 mV above mid-supply, the specification's 66 dB | >= 66 dB | 71.22 | 71.22 | extracted DDA and TA, schematic bias | met |
+| DDA open-loop gain with Y1 60 mV below mid-supply, the specification's 66 dB | >= 66 dB | 80.44 | 80.44 | extracted DDA and TA, schematic bias | met |
+| VDD less the higher MI-MOST bulk at the operating point, at least 4 UT | >= 94 mV | 46.97 | 46.97 | extracted DDA and TA, schematic bias | open (pending) |
+| Largest move of a bulk, W, LP or integrator node when gmin falls from 1e-15 to 1e-16 S | <= 1 mV | 0.0001994 | 0.001389 | extracted DDA and TA, schematic bias | met |
+| LP operating point against mid-supply, nominal devices | >= -50, <= 50 mV | -4.269 | -0.6348 | extracted DDA and TA, schematic bias | met |
 | VDD less the IREF pin, so that the reference source keeps its compliance | >= 0.1 V | 0.2122 | 0.418 | extracted DDA and TA, schematic bias | met |
 | VSD of the ISET1 tail, range H | >= 0.1 V | 0.1006 | 0.3474 | extracted DDA and TA, schematic bias | met |
 | VSD of the ISET2 tail, range H | >= 0.1 V | 0.1062 | 0.3545 | extracted DDA and TA, schematic bias | met |
 | Junction current out of TA1's pair bulks (source and drain) against its tail, range L | <= 1 % | 0.01015 | 0.8013 | extracted DDA and TA, schematic bias | met |
 | Junction current out of TA2's pair bulks (source and drain) against its tail, range L | <= 1 % | 0.008434 | 1.034 | extracted DDA and TA, schematic bias | open (pending) |
 | VSD of the IB1 output | >= 0.1 V | 0.1946 | 0.3882 | extracted DDA and TA, schematic bias | met |
-| DDA open-loop gain, ff at 70 C and 0.55 V | >= 66 dB | 68.82 | 68.82 | extracted DDA and TA, schematic bias | met |
-| DDA phase margin, ff at 70 C and 0.55 V, the design's margin over 45 deg | >= 55 deg | 58.18 | 58.18 | extracted DDA and TA, schematic bias | met |
-| Phase margin of each DDA in the filter, ff at 70 C and 0.55 V, the design's margin over 45 deg | >= 50 deg | 55.57 | 55.57 | extracted DDA and TA, schematic bias | met |
-| DDA open-loop gain, ff at 70 C and 0.55 V, the design's margin over 66 dB | >= 69 dB | 68.82 | 68.82 | extracted DDA and TA, schematic bias | open (pending) |
-| Low-pass THD, 80 mVpp at 5 Hz, range L, ff at 0 C and 0.66 V | <= 1.5 % | 1.272 | 1.272 | extracted DDA and TA, schematic bias | met |
-| Low-pass Q, range L, across mismatch, mean and 3 sigma | >= 0.60095, <= 0.81305 | 0.403 | 0.9852 | extracted DDA and TA, schematic bias | open (pending) |
-| Low-pass Q, range H, across mismatch, mean and 3 sigma | >= 0.60095, <= 0.81305 | 0.2746 | 1.273 | extracted DDA and TA, schematic bias | open (pending) |
-| Least damping of the ringing after a 10 nA, 5 us pulse into each DDA output, both ranges | >= 0.4 | 0.4488 | 0.7797 | extracted DDA and TA, schematic bias | met |
-| Damping of the LP answer to a 10 mV step on IN, from its overshoot, worse range | >= 0.4 | 0.7543 | 0.7797 | extracted DDA and TA, schematic bias | met |
-| |BP| at fo, range L | >= -0.5, <= 0.5 dB | 0.4116 | 0.7917 | extracted DDA and TA, schematic bias | open (pending) |
-| |BP| at fo, range H | >= -0.5, <= 0.5 dB | 0.8408 | 1.643 | extracted DDA and TA, schematic bias | open (pending) |
-| |HP| at 10 fo, range L | >= -0.5, <= 0.5 dB | 0.6944 | 1.007 | extracted DDA and TA, schematic bias | open (pending) |
-| |HP| at 10 fo, range H | >= -0.5, <= 0.5 dB | 0.05885 | 2.993 | extracted DDA and TA, schematic bias | open (pending) |
-| TA transconductance lag at 40 Hz, range L, second integrator with its loads | <= 3 deg | 1.742 | 2.771 | extracted DDA and TA, schematic bias | met |
-| TA transconductance lag at 320 Hz, range H, second integrator with its loads | <= 3 deg | 2.122 | 3.031 | extracted DDA and TA, schematic bias | open (pending) |
-| TA DC gain with its loads, range L, second integrator (gm times Rout of at least 200) | >= 46 dB | 34.75 | 37.15 | extracted DDA and TA, schematic bias | open (pending) |
-| TA DC gain with its loads, range H, second integrator (gm times Rout of at least 200) | >= 46 dB | 35.59 | 36.77 | extracted DDA and TA, schematic bias | open (pending) |
-| fo follows IREF, range L: d ln fo / d ln IREF from 0.5 to 2 IREF0 | >= 0.9, <= 1.1 | 0.9794 | 0.9794 | extracted DDA and TA, schematic bias | met |
-| fo follows IREF, range H: d ln fo / d ln IREF from 0.5 to 2 IREF0 | >= 0.9, <= 1.1 | 0.972 | 0.972 | extracted DDA and TA, schematic bias | met |
-| ISET1 and ISET2 within 1 % of final after the RANGE pin goes to H; ten envelope time constants at the lowest fo_H allowed | <= 10 ms | 3.966 | 8.981 | extracted DDA and TA, schematic bias | met |
-| ISET1 and ISET2 within 1 % of final after the RANGE pin goes to L; a quarter of range L's ten envelope time constants | <= 20 ms | 4.234 | 17.86 | extracted DDA and TA, schematic bias | met |
-| Largest LP departure from its steady response in the new range after either change, at most the 40 mV input amplitude | <= 40 mV | 5.795 | 24.85 | extracted DDA and TA, schematic bias | met |
-| LP within 1 % of the input amplitude of its steady response after the change to range H | <= 10 ms | 3.327 | 6.399 | extracted DDA and TA, schematic bias | met |
-| LP within 1 % of the input amplitude of its steady response after the change to range L | <= 80 ms | 10.28 | 17.06 | extracted DDA and TA, schematic bias | met |
-| Time from LP settling to ready rising, least of start-up and both changes; ready never rises early | >= 0 ms | 6.632 | 9.704 | extracted DDA and TA, schematic bias | met |
+| DDA open-loop gain, ff at 70 C and 0.55 V | >= 66 dB | 69.71 | 69.71 | extracted DDA and TA, schematic bias | met |
+| DDA phase margin, ff at 70 C and 0.55 V, the design's margin over 45 deg | >= 55 deg | 59.13 | 59.13 | extracted DDA and TA, schematic bias | met |
+| Phase margin of each DDA in the filter, ff at 70 C and 0.55 V, the design's margin over 45 deg | >= 50 deg | 55.66 | 55.66 | extracted DDA and TA, schematic bias | met |
+| DDA open-loop gain, ff at 70 C and 0.55 V, the design's margin over 66 dB | >= 69 dB | 69.71 | 69.71 | extracted DDA and TA, schematic bias | met |
+| Low-pass THD, 80 mVpp at 5 Hz, range L, ff at 0 C and 0.66 V | <= 1.5 % | 0.9329 | 0.9329 | extracted DDA and TA, schematic bias | met |
+| Low-pass THD, 80 mVpp at 5 Hz, range L, ff at 70 C and 0.55 V | <= 1.5 % | 0.6283 | 0.6283 | extracted DDA and TA, schematic bias | met |
+| DDA phase margin, ff at 0 C and 0.66 V, the specification's 45 deg | >= 45 deg | 50.64 | 50.64 | extracted DDA and TA, schematic bias | met |
+| Least phase margin of the three DDAs in the filter, ff at 0 C and 0.66 V, the specification's 45 deg | >= 45 deg | 48.18 | 48.18 | extracted DDA and TA, schematic bias | met |
+| Low-pass Q, range L, across mismatch, mean and 3 sigma | >= 0.60095, <= 0.81305 | 0.4626 | 0.9276 | extracted DDA and TA, schematic bias | open (pending) |
+| Low-pass Q, range H, across mismatch, mean and 3 sigma | >= 0.60095, <= 0.81305 | 0.4121 | 1.062 | extracted DDA and TA, schematic bias | open (pending) |
+| Least damping of the ringing after a 10 nA, 5 us pulse into each DDA output, both ranges | >= 0.4 | 0.6516 | 0.7797 | extracted DDA and TA, schematic bias | met |
+| Damping of the LP answer to a 10 mV step on IN, from its overshoot, worse range | >= 0.4 | 0.7748 | 0.7797 | extracted DDA and TA, schematic bias | met |
+| |BP| at fo, range L | >= -0.5, <= 0.5 dB | 0.4006 | 0.6275 | extracted DDA and TA, schematic bias | open (pending) |
+| |BP| at fo, range H | >= -0.5, <= 0.5 dB | 0.8679 | 1.378 | extracted DDA and TA, schematic bias | open (pending) |
+| |HP| at 10 fo, range L | >= -0.5, <= 0.5 dB | 0.6901 | 0.9386 | extracted DDA and TA, schematic bias | open (pending) |
+| |HP| at 10 fo, range H | >= -0.5, <= 0.5 dB | -0.4431 | 2.832 | extracted DDA and TA, schematic bias | open (pending) |
+| TA transconductance lag at 40 Hz, range L, second integrator with its loads | <= 3 deg | 1.751 | 2.775 | extracted DDA and TA, schematic bias | met |
+| TA transconductance lag at 320 Hz, range H, second integrator with its loads | <= 3 deg | 2.131 | 3.035 | extracted DDA and TA, schematic bias | open (pending) |
+| TA DC gain with its loads, range L, second integrator (gm times Rout of at least 200) | >= 46 dB | 34.76 | 37.15 | extracted DDA and TA, schematic bias | open (pending) |
+| TA DC gain with its loads, range H, second integrator (gm times Rout of at least 200) | >= 46 dB | 35.6 | 36.77 | extracted DDA and TA, schematic bias | open (pending) |
+| fo follows IREF, range L: d ln fo / d ln IREF from 0.5 to 2 IREF0 | >= 0.9, <= 1.1 | 0.9789 | 0.9789 | extracted DDA and TA, schematic bias | met |
+| fo follows IREF, range H: d ln fo / d ln IREF from 0.5 to 2 IREF0 | >= 0.9, <= 1.1 | 0.9717 | 0.9717 | extracted DDA and TA, schematic bias | met |
+| ISET1 and ISET2 within 1 % of final after the RANGE pin goes to H; ten envelope time constants at the lowest fo_H allowed | <= 10 ms | 3.968 | 8.981 | extracted DDA and TA, schematic bias | met |
+| ISET1 and ISET2 within 1 % of final after the RANGE pin goes to L; a quarter of range L's ten envelope time constants | <= 20 ms | 4.234 | 17.87 | extracted DDA and TA, schematic bias | met |
+| Largest LP departure from its steady response in the new range after either change, at most the 40 mV input amplitude | <= 40 mV | 5.954 | 25.16 | extracted DDA and TA, schematic bias | met |
+| LP within 1 % of the input amplitude of its steady response after the change to range H | <= 10 ms | 3.337 | 7.272 | extracted DDA and TA, schematic bias | met |
+| LP within 1 % of the input amplitude of its steady response after the change to range L | <= 80 ms | 10.09 | 17.93 | extracted DDA and TA, schematic bias | met |
+| Time from LP settling to ready rising, least of start-up and both changes; ready never rises early | >= 0 ms | 5.759 | 9.694 | extracted DDA and TA, schematic bias | met |
 
 ## Curves
 
@@ -176,34 +179,31 @@ d_cosim driving RANGE through two 1.8 V inverters:
 ## Drawn core
 
 One DDTA (DDA and TA with their MIM capacitors) is drawn by `layout/jesquad_ddta.tcl`.
-DRC: jesquad_dda: no violation; jesquad_ta: no violation. LVS: jesquad_dda: 78 devices and 8 ports match; jesquad_ta: 24 devices and 6 ports match.
+DRC: jesquad_dda: no violation; jesquad_ta: no violation. LVS: jesquad_dda: 94 devices and 8 ports match; jesquad_ta: 24 devices and 6 ports match.
 
 ![drawn core](ddta_core_layout.png)
 
 ## Departures from the specification
 
-- departure from the specification's technique: the MI-MOST bulks are biased by a matched follower pair per input, not by cut-off pseudo-resistors, which in this kit carry femtoamperes and leave the bulk with no DC path; the followers sum the inputs in band up to bulk_corner_hz (231 Hz ss_cold, 3.1 kHz tt, 26 kHz ff_hot), the MIM capacitors above it
+- departure from the specification's technique: the MI-MOST bulks are biased by a matched follower pair per input, not by cut-off pseudo-resistors, which in this kit carry femtoamperes and leave the bulk with no DC path; the followers sum the inputs in band up to bulk_corner_hz (290 Hz ss_cold, 3.2 kHz tt, 25 kHz ff_hot), the MIM capacitors above it
 
 ## Open items
 
 These rows stand on the project's pending list, each with its best figure:
 
-- `jesquad:spec:fo_ratio_mm`: 5.40-9.73 at 3 sigma of 30 samples at ss_cold (met at tt, 7.60-7.98, and ff_hot, 7.80-8.06, since both ranges follow one reference): DDA core offsets move the integrator nodes, the follower currents of the bulk path follow them exponentially, and at ss_cold the follower-to-capacitor hand-over (231 Hz) lies between fo_L and fo_H, so only range L's gains move; five sizings recorded in the design notes; the fix is the second bulk path, whose trials are in the design notes and which is not built
-- `jesquad:spec:q_mm_L`: 3 sigma of 30 samples: 0.575-0.765 at tt, 0.403-0.985 at ss_cold, 0.594-0.752 at ff_hot: bulk-path mirror mismatch at tt, the fo_ratio_mm mechanism at ss_cold; the TAs alone leave a Q sigma of 0.031 at ss_cold; three attempts recorded
-- `jesquad:spec:q_mm_H`: 3 sigma of 30 samples: 0.584-0.828 at tt, 0.275-1.273 at ss_cold, 0.628-0.802 at ff_hot: as q_mm_L
-- `jesquad:spec:bp_gain_L`: 0.41-0.79 dB (ss_cold worst): the DDA's closed-loop phase at fo adds to the TA's lag
-- `jesquad:spec:bp_gain_H`: 0.84-1.64 dB (ss_cold worst): as bp_gain_L
-- `jesquad:spec:hp_gain_L`: 0.69-1.01 dB: integrator excess phase at 10 fo
-- `jesquad:spec:hp_gain_H`: 0.07-3.0 dB (tt worst): the DDA's closed-loop peaking at 3.2 kHz
+- `jesquad:spec:fo_ratio_mm`: 6.07-9.25 at 3 sigma of 30 samples at ss_cold (met at tt, 7.60-8.02, and ff_hot, 7.84-8.13, since both ranges follow one reference): DDA core offsets move the integrator nodes, the follower currents of the bulk path follow them exponentially, and at ss_cold the follower-to-capacitor hand-over (290 Hz) lies between fo_L and fo_H, so only range L's gains move; five sizings recorded in the design notes; the fix is the second bulk path, whose trials are in the design notes and which is not built
+- `jesquad:spec:q_mm_L`: 3 sigma of 30 samples: 0.592-0.769 at tt, 0.463-0.928 at ss_cold (0.606-0.743 at ff_hot, met): bulk-path mirror mismatch at tt, the fo_ratio_mm mechanism at ss_cold; the TAs alone leave a Q sigma of 0.031 at ss_cold; three attempts recorded
+- `jesquad:spec:q_mm_H`: 3 sigma of 30 samples: 0.605-0.828 at tt, 0.412-1.062 at ss_cold (0.655-0.805 at ff_hot, met): as q_mm_L
+- `jesquad:spec:bp_gain_L`: 0.40-0.63 dB (ss_cold worst): the DDA's closed-loop phase at fo adds to the TA's lag
+- `jesquad:spec:bp_gain_H`: 0.87-1.38 dB (ss_cold worst): as bp_gain_L
+- `jesquad:spec:hp_gain_L`: 0.69-0.94 dB: integrator excess phase at 10 fo
+- `jesquad:spec:hp_gain_H`: -0.44 to 2.83 dB (tt worst): the DDA's closed-loop peaking at 3.2 kHz
 - `jesquad:spec:ta_phase_H`: 3.03 deg at ss_cold (2.12-2.63 elsewhere): the TA's internal poles sit near 21 fo, not 100 fo; the drawn TA's wiring adds to them (five attempts in the design notes)
 - `jesquad:spec:ta_dc_gain_L`: 34.7-37.2 dB on the extracted TA (ff_hot worst) against 46: the pfet self-cascode on the output (L = 0.18 tops, Early voltage under 1 V) sets Rout; longer tops carry no current at ss_cold and lost 7 dB; four sizings recorded in the design notes
 - `jesquad:spec:ta_dc_gain_H`: 35.6-36.8 dB on the extracted TA (ff_hot worst) against 46: as ta_dc_gain_L
 - `jesquad:spec:iset2_junction`: 1.034 % at ff_hot (iset1 0.80 %): the whole bulk-pin current of TA2's pair, source and drain junctions; a smaller pair or a larger IREF0 would lower it, but the ISET1 tail's VSD at ss_cold is already 100.6 mV against 100
-- `jesquad:spec:dda_bulk_headroom`: 33.7 mV at ss_cold against 94 (4 UT): the follower pairs set each bulk's level; more headroom needs stronger followers, which break the junction rule at ff_hot
-- `jesquad:spec:dda_pm_margin`: 52.4 deg at tt on the extracted core (53.0 ff_hot, 79.4 ss_cold; 57.5 at tt on the schematic with estimated loads): the locked dda_pm row (45 deg) is met; the bulk path's hand-over sits at the loop crossing and costs about 18 deg at tt
-- `jesquad:spec:loop_pm_margin`: 48.5 deg at tt on the extracted core (51.3 ff_hot, 75.1 ss_cold): as dda_pm_margin; the locked loop_pm row (45 deg) is met
-- `jesquad:spec:dda_gain_margin_fast_low`: 68.8 dB at ff, 70 C, 0.55 V against 69 (the locked 66 dB is met): the wider bulk-path mirrors cost 1 dB there
-- `lp_offset`: stretch row, printed and gating nothing: LP offset -62.6 to +67.6 mV at 3 sigma of 30 samples at tt against +-10 mV, untrimmed (-59 to +51 mV before the range-change fix)
+- `jesquad:spec:dda_bulk_headroom`: 47.0 mV at ss_cold against 94 (4 UT): the follower pairs set each bulk's level; followers twice as wide gained 13 mV; more headroom needs stronger followers still, which break the junction rule at ff_hot
+- `lp_offset`: stretch row, printed and gating nothing: LP offset -60.6 to +57.8 mV at 3 sigma of 30 samples at tt against +-10 mV, untrimmed
 - `second_bulk_path`: not built: the architecture's second bulk path (matched poly resistors, servo-set bulk level) was taken through schematic trials only; the bulk current sources either shunt the bulk (weight 0.08-0.20 at L = 0.15) or starve (L = 1), the best trial (L = 0.25, wells at VDD) reads weight 0.47-0.49 and 73.7-77.1 dB at tt and ss_cold but its servo latches off at ff_hot, and no integrator-node buffer within the device rules reached 0.5 % of unity gain at every corner; figures in the design notes
 - `vcm_tolerance`: the VCM tolerance rows (lp_q and fo_ratio at VCM = VDD/2 +- 25 mV, tt and ss_cold) wait for the second bulk path; today VCM + 20 mV at ss_cold puts Q_H at 0.882
 - `ppf1_common_centroid`: PPF1 is drawn as a mirrored row of whole devices, not in common centroid (centroids 6.4-44.5 um apart); three splits into halves each moved a met row (dda_gain_p60 64.8 dB, loop_pm 44.7 deg at ff_hot, dda_pm_margin_fast_low 54.4 deg); tests/test_centroids.py lists it as a miss
