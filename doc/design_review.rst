@@ -239,4 +239,4 @@ Crossings of the specification's ranges after the first release
      - DDA margin 44.0 deg at ff, 0 C, 0.66 V.
      - high
      - 0.85 MOhm nulling resistor in series with CC.
-     - Rows dda_pm_fast_cold, loop_pm_fast_cold: 50.6, 48.2 deg. Fixed.
+     - Rows dda_pm_fast_cold, loop_pm_fast_cold: 50.6, 48.2 deg; fault cc_bypasses_rz. Fixed.
